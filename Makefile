@@ -1,0 +1,109 @@
+# Wenlock-trim build and test
+
+SHELL := /bin/bash
+.DEFAULT_GOAL := all
+
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech),)
+$(error $(PDK_ROOT)/ihp-sg13g2 has no libs.tech; PDK_ROOT must hold the IHP SG13G2 kit)
+endif
+
+KIT       := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC  := $(KIT)/libs.tech/xschem/xschemrc
+BUILD     := build
+CONFIG    := signoff/wenlock.toml
+CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS  := $(CELLS:%=$(BUILD)/netlist/%.spice)
+RTL       := rtl/trim_ctrl.sv
+COSIM     := $(BUILD)/cosim/trim_ctrl.so
+BENCH     ?= calib
+CORNER    ?= tt
+
+need = $(if $(shell command -v $(1)),,$(error $(1) is not on PATH))
+
+.PHONY: all netlists schematics check-schematics cosim lint rtl-test measure-test calib sim signoff test clean
+
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+# Leaf schematics come from their generators
+GENERATORS := scripts/schematics/amplifier/cells.py scripts/schematics/sampler/gen_cells.py \
+              scripts/schematics/trim/cells.py
+
+schematics:
+	for generator in $(GENERATORS); do python3 $$generator cells || exit 1; done
+
+check-schematics:
+	@rm -rf $(BUILD)/schematics && mkdir -p $(BUILD)/schematics
+	for generator in $(GENERATORS); do python3 $$generator $(BUILD)/schematics || exit 1; done
+	@for file in $(BUILD)/schematics/*; do \
+	  cmp -s $$file cells/$$(basename $$file) || { echo "cells/$$(basename $$file) differs from its generator's output"; exit 1; }; \
+	done
+	@echo "every leaf schematic matches its generator"
+
+cosim: $(COSIM)
+
+# Netlist one leaf cell
+# xschem exits 1 with no netlist where HOME has no .xschem, so it gets a home of its own.
+$(BUILD)/netlist/%.spice: cells/%.sch
+	$(call need,xschem)
+	@mkdir -p $(BUILD)/netlist/raw $(BUILD)/xschem_home/.xschem
+	HOME=$(abspath $(BUILD)/xschem_home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory' -o $(abspath $(BUILD)/netlist/raw) -N $*.spice $<
+	@test -s $(BUILD)/netlist/raw/$*.spice || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@if grep -qE '^[^*].*\bnet[0-9]+\b' $(BUILD)/netlist/raw/$*.spice; then \
+	  echo "$*: a device pin has no net label"; exit 1; fi
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	  $(BUILD)/netlist/raw/$*.spice > $@
+
+# Build the controller library for d_cosim
+# vlnggen names its library after the first .v file, so the .sv result comes out as .so and is renamed.
+$(COSIM): rtl/trim_ctrl_cosim.sv $(RTL)
+	$(call need,ngspice)
+	$(call need,verilator)
+	@rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice vlnggen $(abspath rtl/trim_ctrl_cosim.sv) $(abspath $(RTL)) > vlnggen.log 2>&1
+	@test -s $(BUILD)/cosim/.so || { tail -20 $(BUILD)/cosim/vlnggen.log; echo "vlnggen built no library"; exit 1; }
+	mv $(BUILD)/cosim/.so $@
+
+lint:
+	$(call need,verilator)
+	verilator --lint-only -Wall $(RTL)
+
+# Directed controller test in Icarus
+rtl-test: lint
+	$(call need,iverilog)
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wall -o $(BUILD)/rtl/trim_ctrl_tb $(RTL) tests/rtl/trim_ctrl_tb.sv
+	vvp -n $(BUILD)/rtl/trim_ctrl_tb
+
+# Tests of the project's own measurement code
+measure-test:
+	python3 -m unittest discover -s tests/measure -t . -v
+
+# One bench at one corner while designing
+sim: all
+	$(call need,signoff)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Whole-channel calibration at the typical corner
+calib: all
+	$(call need,signoff)
+	signoff sim $(CONFIG) calib --corner tt --samples 0 --at imbalance=-0.2,0,0.2
+
+# Sign-off, every check
+signoff: all
+	$(call need,signoff)
+	signoff run $(CONFIG)
+
+# What CI runs
+test: check-schematics all rtl-test measure-test
+	@echo "== pending rows"
+	@cat signoff/pending
+	$(MAKE) signoff
+
+clean:
+	rm -rf $(BUILD)

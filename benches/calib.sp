@@ -1,0 +1,70 @@
+* Whole-channel calibration
+
+.param imbalance=0
+.param vexc=0.5
+.param enable_at=60u
+.param accel_at=680u
+.param stop_at=820u
+
+* Supplies ramp up in 10 us; references through their source impedances
+vdd vdd 0 pwl(0 0 10u {vdd})
+vss vss 0 0
+vref vref_source 0 {vexc}
+rref vref_source vref 100
+iref vdd_ref ibias 1u
+vdd_ref vdd_ref 0 pwl(0 0 10u {vdd})
+rshunt vdd_ref ibias 100meg
+
+* Clock 400 kHz; mod, exc and excb change on falling clock edges, 16 clocks a frame
+vclk clk_source 0 pulse(0 {vdd} 0 5n 5n 1.245u 2.5u)
+rclk clk_source clk 100
+vmod mod_source 0 pulse(0 {vdd} 21.25u 5n 5n 19.995u 40u)
+rmod mod_source mod 100
+vexc exc_source 0 pulse(0 {vexc} 21.25u 20n 20n 19.98u 40u)
+rexc exc_source rotor 1k
+vexcb excb_source 0 pulse({vexc} 0 21.25u 20n 20n 19.98u 40u)
+rexcb excb_source excb 1k
+
+* Power-on reset held for 20 us, enable once the amplifier has settled
+vrst rst_source 0 pwl(0 0 20u 0 20.005u {vdd})
+rrst rst_source rst_n 100
+ven en_source 0 pwl(0 0 {enable_at} 0 {enable_at+5n} {vdd})
+ren en_source en 100
+
+* Sensor, with 1 g applied once the residual has been read
+vacc acc 0 pwl(0 0 {accel_at} 0 {accel_at+1u} 1)
+xsensor rotor sp sn acc wenlock_sensor imbalance={imbalance}
+
+* Channel and controller
+xchannel vdd vss vref ibias excb mod rst_n sp sn outp outn cmp
++ coarse4 coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 half
++ sel_cp sel_cn sel_fp sel_fn cds_rst cds_trk cds_x strobe cmp_en wenlock_channel
+xcontroller clk rst_n en mod cmp pol coarse4 coarse3 coarse2 coarse1 coarse0
++ fine4 fine3 fine2 fine1 fine0 half sel_cp sel_cn sel_fp sel_fn cds_rst cds_trk cds_x strobe cmp_en
++ done fault wenlock_controller
+
+
+.include benches/sensor.spice
+.include benches/controller.spice
+.include netlist/wenlock_charge_amp.spice
+.include netlist/wenlock_channel.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* The summing nodes carry pA of gate leakage, so abstol sits well below it.
+.option method=gear reltol=1e-4 abstol=1e-14
+* The controller is event-driven, so the analog part keeps the default truncation error tolerance.
+.option xtrtol=7
+
+* Start from power-up: the operating point of the whole channel with its 50 GOhm summing nodes
+* does not converge, so the supplies ramp from zero instead.
+.tran 1u {stop_at} uic
+
+.control
+save v(outp) v(outn) v(mod) v(done) v(acc) v(vdd) v(vref) v(ibias) i(vdd) i(vref) v(cmp) v(strobe)
++ v(coarse4) v(coarse3) v(coarse2) v(coarse1) v(coarse0) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0) v(half) v(pol)
+run
+set wr_vecnames
+set wr_singlescale
+wrdata calib.txt v(outp) v(outn) v(mod) v(done) v(acc) v(vdd) v(vref) v(ibias) i(vdd) i(vref)
+.endc
+.end

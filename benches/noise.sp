@@ -1,0 +1,66 @@
+* Charge-amplifier noise
+
+.param vexc=0.5
+.param period_half=17.5u
+.param sample_cap=250f
+.csparam vexc={vexc}
+.csparam period_half={period_half}
+.csparam sample_cap={sample_cap}
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vrst rst_n 0 {vdd}
+xfixture vdd vss rst_n sp sn outp outn vbp vcp vcn vbn vcm rst wenlock_amp_fixture
+xamp sp sn outp outn outp outn outp outn vdd vss vbp vcp vcn vbn vcm rst wenlock_charge_amp
+
+* Test capacitance of 1 fF on each summing node, driven in antiphase, for the gain per aF
+vtest test 0 dc 0 ac 0.5
+btest testn 0 v=-v(test)
+ctestp test sp 1f
+ctestn testn sn 1f
+
+* Hold each summing node at its output for DC alone: this is the state just after the reset opens.
+lholdp outp sp 1e12
+lholdn outn sn 1e12
+.nodeset v(outp)=0.5 v(outn)=0.5 v(sp)=0.5 v(sn)=0.5
+.option itl1=1000 gminsteps=50 srcsteps=50
+
+.include benches/amp_fixture.spice
+.include netlist/wenlock_charge_amp.spice
+
+.control
+* Gain: volts of outn - outp per aF of C+ - C- at the excitation amplitude
+ac lin 1 25k 25k
+let gain_v_af = vexc * mag(v(outn) - v(outp)) / 1000
+let gain_uv_af = gain_v_af * 1e6
+set gain_stored = "$&gain_v_af"
+
+* Noise density at 25 kHz, referred to the sensor
+noise v(outn,outp) vtest lin 1 25k 25k
+setplot noise1
+let gain = $gain_stored
+let noise_af_rthz = onoise_spectrum / gain
+set noise_stored = "$&noise_af_rthz"
+
+
+* Decision noise: the output noise through the three-sample filter 2 - 2 cos(2 pi f T),
+* integrated over frequency, with the kT/C of the two released capacitors on each side
+noise v(outn,outp) vtest dec 40 10 100meg
+setplot noise2
+let gain = $gain_stored
+let filter = (2 - 2 * cos(2 * pi * frequency * period_half))
+let weighted = (onoise_spectrum * filter) ^ 2
+let points = length(frequency)
+let variance = 0
+let index = 1
+while index lt points
+  let variance = variance + 0.5 * (weighted[index] + weighted[index - 1]) * (frequency[index] - frequency[index - 1])
+  let index = index + 1
+end
+let sampling = 4 * 1.380649e-23 * (273.15 + $temp) / sample_cap
+let decision_noise_af = sqrt(variance + sampling) / (2 * gain)
+let gain_uv_af = gain * 1e6
+let noise_af_rthz = $noise_stored
+print gain_uv_af noise_af_rthz decision_noise_af
+.endc
+.end

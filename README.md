@@ -1,0 +1,81 @@
+# Wenlock-trim
+
+Wenlock-trim is a self-calibrating readout channel for a capacitive MEMS accelerometer in IHP SG13G2, built from sg13_lv devices for 1.08 V to 1.32 V and 0 °C to 70 °C. A fully differential charge amplifier turns the capacitance difference of the sensor into a voltage at the 25 kHz excitation. At enable, a SAR controller takes a polarity decision and ten comparisons (five coarse, five fine) from a clocked comparator and sets two 5-bit trim DACs, so that switched trim capacitors cancel the sensor's static imbalance of up to ±29 fF. The trim keeps acting after calibration, while the comparator powers down.
+
+```
+ exc ──┬─ C+ ── sp ──┬── Cf, Rf, reset ──┬──── outp ──┬── 2.2 pF
+       └─ C- ── sn ──┤   cv_ota + cmfb   ├──── outn ──┤
+ excb ── Cb (x2) ────┘                   │            └── cds (3 samples) ── comparator ──► cmp
+                     ▲                   bias
+                     └── trim_bank ◄── dac_buffer ◄── r2r_dac ◄── coarse, fine, half
+                         C1 = 16 units, C2 = 1 unit a side, plates moved with mod
+                                                                 trim_ctrl (SystemVerilog)
+```
+
+This first cut has every block as transistors and calibrates at the typical corner. Several rows of the specification are still open; the list that CI prints, `signoff/pending`, names each one with its figure and reason.
+
+## Results
+
+The figures below come from the schematic (no block is drawn yet), from the run `signoff run signoff/wenlock.toml` of 2026-12-20 (build/signoff/wenlock/report.json), unless a row names another run. Transient runs are noiseless, so noise figures are estimates from `.noise`.
+
+RESULTS_TABLE
+
+A whole-channel calibration at the typical corner took 2 min 46 s of CPU on one core (`make calib`, one imbalance, measured with `time` on this machine). This is a benchmark, not a timed test.
+
+## Using it
+
+You need the IHP SG13G2 kit under `PDK_ROOT`, and ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, Python 3 and GNU make on `PATH`. The project's sign-off is the `signoff` command, which is installed on the machine and is not part of this repository. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+| command | what it does |
+|---|---|
+| `make calib` | builds the netlists and the controller library, then runs a whole-channel calibration at the typical corner at imbalances -0.2, 0 and +0.2 and prints the residual |
+| `make test` | what CI runs: schematic and RTL checks, the measurement tests, the pending list, then `signoff run` whole |
+| `make sim BENCH=gain CORNER=slow_cold` | one bench at one corner while designing |
+| `make schematics` | rewrites the leaf schematics from their generators |
+
+`.ci/run` installs what it needs, checks the chip tools and the kit, and calls `make test`.
+
+## Channel ports
+
+| port | direction | meaning |
+|---|---|---|
+| vdd, vss | supply | 1.08 V to 1.32 V |
+| vref | in | 0.5 V excitation and DAC reference |
+| ibias | in | 1 µA reference current into the pin |
+| excb | in | complementary excitation for the bridge capacitors |
+| mod | in | logic copy of the excitation phase |
+| rst_n | in | reset; closes the Cf reset switches while low |
+| sp, sn | inout | summing nodes, to the sensor's stators |
+| outp, outn | out | charge-amplifier outputs |
+| cmp | out | comparator decision, 1 when C+ > C- |
+| coarse[4:0], fine[4:0], half, sel_cp, sel_cn, sel_fp, sel_fn, cds_rst, cds_trk, cds_x, strobe, cmp_en | in | from the controller |
+
+The gain G is the change of V_hi - V_lo of outn - outp per aF of C+ - C-, positive when C+ > C-.
+
+## Controller
+
+`rtl/trim_ctrl.sv` runs the search on the 400 kHz clock. A frame is one excitation period of 16 clocks, and Rk is the k-th rising clock edge after mod rises.
+
+| edge | event |
+|---|---|
+| R4 | cds_trk falls: high sample |
+| R5 | cds_x rises: the sampler stacks its capacitors |
+| R11 | strobe rises: second low sample, comparator decides |
+| R12 | cmp is registered and the codes change, while the plates sit at vss; the sampler resets |
+| R13 | strobe and cds_rst fall: first low sample of the next decision |
+
+Decision 1 sets the polarity with every plate at vss. Decisions 2 to 6 set coarse bits 4 to 0 with the fine DAC at code 8 plus its half step. Decisions 7 to 11 set fine bits 4 to 0 with the half step off, and the half step comes back with done, which centres the residual within half a fine step. A plate whose code is zero stays at vss, except the fine plate while the half step is on. done rises about 12.8 periods after en. en low returns the controller to idle with the codes cleared, and mod quiet for 32 clocks stops the search with fault high.
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| cells/ | leaf cells as xschem schematics and symbols, written by the generators in scripts/schematics/ |
+| netlist/ | hand-written SPICE above the leaves: wenlock_charge_amp, wenlock_channel |
+| rtl/ | controller and its d_cosim wrapper |
+| benches/ | ngspice decks, the sensor model, bench fixtures and the step measurement |
+| signoff/ | configuration, the locked limits and the pending list |
+| tests/ | controller test, measurement tests, test cases and planted faults |
+| doc/ | design review, design notes and datasheet |
+
+No package is fetched from a registry; everything used comes with the machine.
