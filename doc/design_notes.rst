@@ -44,5 +44,8 @@ Substrate node of the rhigh resistors
 Operating point of the channel
    The controller's output bridges drive their undefined level at mid-supply before the first event, which put 21 kit buffers at mid-supply during the operating point. The bridges now drive 0 V while undefined. A relative tolerance of 1e-4 for every run kept the operating points of the amplifier benches from converging, so each deck now sets its own tolerances.
 
+Time step too small in the calibration
+   With abstol at 1e-14 A, well below the summing nodes' gate leakage, two of the 24 mismatch runs of the calibration stopped with a time step too small at the reference node, and a 2 pF reference decoupling capacitor alone did not cure it. With the default abstol a slow_cold run stopped the same way. At 1e-13 A all three runs complete (copies of those runs' decks, outside sign-off), and the calibration deck now uses it. The decoupling capacitor stays on vref, because it keeps the ladder switches' edges off the 100 Ohm reference line.
+
 Calibration CPU time
    ngspice lowers the truncation error tolerance to 1 whenever XSPICE devices are present, which made a calibration take 7 minutes of CPU. The controller is event-driven, so the calibration deck keeps the analog default of 7 (xtrtol), and with a 1 us print step the run takes 2 min 46 s.

@@ -69,3 +69,8 @@ The findings below come from reviews of the plan made before any circuit existed
      - Row cds_baseline, on the pending list.
 
 The fix of C1 changed the sampler of the plan. It was checked by its own benches (rows cds_gain, cds_sign and cds_baseline) and by the calibration runs; no separate review of the changed sampler has been made.
+
+Still open
+----------
+
+The fixes of R2 and R8 are in the circuit, but their rows miss: the decision noise is 24 aF rms at the typical corner against 15 aF, and the start-up at fast_hot ends after 100 us because gate leakage pulls the summing nodes away from the outputs. The row of R1 measures a negative time constant for the same reason. C3 is open. The signoff pending list names each of these rows with its figure.
