@@ -50,8 +50,8 @@ xcontroller clk rst_n en mod cmp pol coarse4 coarse3 coarse2 coarse1 coarse0
 .include netlist/wenlock_channel.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* The summing nodes carry pA of gate leakage, so abstol sits below it; 1e-14 A stalled some runs.
-.option method=gear reltol=1e-4 abstol=1e-13
+* The summing nodes carry pA of gate leakage, so abstol sits well below it.
+.option method=gear reltol=1e-4 abstol=1e-14
 * The controller is event-driven, so the analog part keeps the default truncation error tolerance.
 .option xtrtol=7
 

@@ -45,7 +45,7 @@ Operating point of the channel
    The controller's output bridges drive their undefined level at mid-supply before the first event, which put 21 kit buffers at mid-supply during the operating point. The bridges now drive 0 V while undefined. A relative tolerance of 1e-4 for every run kept the operating points of the amplifier benches from converging, so each deck now sets its own tolerances.
 
 Time step too small in the calibration
-   With abstol at 1e-14 A, well below the summing nodes' gate leakage, two of the 24 mismatch runs of the calibration stopped with a time step too small at the reference node, and a 2 pF reference decoupling capacitor alone did not cure it. With the default abstol a slow_cold run stopped the same way. At 1e-13 A all three runs complete (copies of those runs' decks, outside sign-off), and the calibration deck now uses it. The decoupling capacitor stays on vref, because it keeps the ladder switches' edges off the 100 Ohm reference line.
+   Some calibration runs stop with a time step too small, most often at the reference node vref: two of the 24 mismatch runs in the sign-off run, and before the reference got its 2 pF decoupling capacitor also a slow_cold and a tt run. The failing set moves when abstol moves (1e-14 A, 1e-13 A and the default each stalled different runs in copies of the decks), so no tolerance setting is a fix. The likely cause is the ladder switches, which overlap for a moment at every code change and short vref to vss through two on-resistances. Break-before-make drive in r2r_dac is the fix still to be made, and the row trim_mismatch stays on the pending list until then. The decoupling capacitor stays on vref, because it keeps the switches' edges off the 100 Ohm reference line.
 
 Calibration CPU time
    ngspice lowers the truncation error tolerance to 1 whenever XSPICE devices are present, which made a calibration take 7 minutes of CPU. The controller is event-driven, so the calibration deck keeps the analog default of 7 (xtrtol), and with a 1 us print step the run takes 2 min 46 s.
