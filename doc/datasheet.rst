@@ -27,14 +27,91 @@ Operating conditions
 Characteristics
 ---------------
 
-DATASHEET_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - Residual after calibration, imbalance -0.2 / 0 / +0.2
+     - -144.8 / -37.2 / +144.8
+     - -32.0 / -40.4 / +31.9
+     - -607.3 / -99.3 / +604.7
+     - aF
+   * - Enable to done
+     - 12.81
+     - 12.81
+     - 12.81
+     - periods
+   * - C/V gain after trim
+     - 25.81
+     - 23.55
+     - 28.44
+     - uV/aF
+   * - Charge-amplifier loop phase margin
+     - 90.6
+     - no operating point
+     - 90.9
+     - degrees
+   * - Common-mode loop phase margin
+     - 51.5
+     - no operating point
+     - 46.9
+     - degrees
+   * - DAC buffer phase margin, code 16 / code 1
+     - 86.4 / 86.2
+     - 107.4 / 92.2
+     - 67.3 / 82.2
+     - degrees
+   * - Power-on settling
+     - 11.1
+     - 11.1
+     - 121.7
+     - us
+   * - Input-referred noise at 25 kHz, from .noise
+     - 0.063
+     -
+     - 0.087
+     - aF/rtHz
+   * - Decision noise, from .noise
+     - 24.1
+     - no operating point
+     - 30.6
+     - aF rms
+   * - Power after calibration, imbalance 0 / ±0.2
+     - 13.5 / 14.5
+     -
+     -
+     - uW
+   * - Supply current after calibration, imbalance 0 / ±0.2
+     - 12.5 / 14.4
+     -
+     -
+     - uA
+   * - Comparator offset, sigma of 30 seeds
+     - 2.41
+     -
+     -
+     - mV
+   * - Sampler three-sample gain
+     - 0.925
+     - 0.932
+     - 0.908
+     -
+   * - DAC buffer output less ladder at code 1 / output at code 0
+     - 0.170 / 0.616
+     - 0.148 / 0.624
+     - 0.174 / 0.820
+     - mV
 
 Calibration
 -----------
 
 .. image:: calibration.png
 
-The upper trace is outn - outp during a calibration at +20 % imbalance at the typical corner, from the sign-off run's calibration bench. The lower trace is the step of each frame, half of 2 V_hi - V_lo1 - V_lo2, which the search drives towards zero; done rises at the dashed line, and 1 g is applied 110 us later. The plot is written by scripts/plot_calibration.py from that run's calib.txt.
+The upper trace is outn - outp during a calibration at +20 % imbalance at the typical corner, from the sign-off run's calibration bench. The lower trace is the step of each frame, half of 2 V_hi - V_lo1 - V_lo2, which the search drives towards zero; done rises at the dashed line, and 1 g is applied about 110 us later. The plot is written by scripts/plot_calibration.py from that run's calib.txt.
 
 Limitations
 -----------

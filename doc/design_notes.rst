@@ -20,6 +20,9 @@ Noise
 Pseudo-resistor time constant
    The relaxation of a small charge step after the reset does not decay: the step grows by about 2 % in 500 us (pseudo_res bench), so the measured time constant is negative. The leakage that charges the summing nodes also moves the operating point of the four-pair Rf, whose small-signal conductance there is not the one at 0 V.
 
+Bias reference
+   The first-cut bias cell was sized for its reference arriving through a 1 MOhm source shunt, so that 0.82 uA reaches it. The benches feed 1 uA with 100 MOhm of shunt, as the plan gives it, so every block draws about 22 % more than it was sized for. The power after calibration of 14.5 uW at the typical corner includes that excess. The mirror ratios still have to be set for a full 1 uA.
+
 Fixed
 -----
 

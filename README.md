@@ -16,11 +16,36 @@ This first cut has every block as transistors and calibrates at the typical corn
 
 ## Results
 
-The figures below come from the schematic (no block is drawn yet), from the run `signoff run signoff/wenlock.toml` of 2026-12-20 (build/signoff/wenlock/report.json), unless a row names another run. Transient runs are noiseless, so noise figures are estimates from `.noise`.
+Every figure below comes from the schematic (no block is drawn yet), from the sign-off run that `.ci/run` made on a fresh clone on 2026-12-20 (`signoff run signoff/wenlock.toml`, signoff 1.6c; its report is build/signoff/wenlock/report.json). Transient runs are noiseless, so the noise figures are estimates from `.noise`. The verdict of that run is SIGNOFF OPEN: everything that failed is on the pending list.
 
-RESULTS_TABLE
+| Row | Limit | Result (worst, where) | Status |
+|---|---|---|---|
+| trim_tt: residual after calibration, tt, imbalance -0.2, 0, +0.2 | ±150 aF | -144.8, -37.2, +144.8 aF | met |
+| trim_time_tt and trim_time: enable to done | ≤ 16 periods | 12.81 periods at every corner | met |
+| trim: residual at every corner | ±150 aF | slow_cold -40.4 to +31.9 aF; fast_hot -607.3 and +604.7 aF at ±0.2 | missed, pending |
+| trim_mismatch: 8 mismatch seeds, imbalance -0.2, 0, +0.2, comparator on its schematic | ±500 aF | 22 of 24 runs from -195 to +200 aF; 2 runs stop with a time step too small | not measured, pending |
+| comparator_offset: sigma of 30 seeds, comparator on its schematic | ≤ 3 mV | 2.41 mV | met on the schematic |
+| cv_gain: C/V gain after trim | 20 to 32 uV/aF | 23.55 (slow_cold) to 28.44 (fast_hot) | met |
+| cv_phase_margin: charge-amplifier loop | ≥ 60° | 90.6° tt, 90.9° fast_hot; slow_cold gives no operating point | not measured at slow_cold, pending |
+| cmfb_phase_margin: common-mode loop | ≥ 45° | 51.5° tt, 46.9° fast_hot; slow_cold gives no operating point | not measured at slow_cold, pending |
+| buffer_phase_margin: DAC buffer in unity gain | ≥ 45° | 67.3° (fast_hot) | met |
+| startup: power-on settling | ≤ 100 us | 11.1 us tt and slow_cold, 121.7 us fast_hot | missed, pending |
+| noise: input-referred at 25 kHz, tt, from .noise | ≤ 0.06 aF/rtHz | 0.0631 aF/rtHz | missed, pending |
+| power: after calibration, tt | ≤ 45 uW | 14.47 uW | met |
+| supply_current: after calibration, tt (stretch) | ≤ 15 uA | 14.41 uA | met |
+| model_agreement, logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | no bench yet | pending |
+| cds_gain (project): three-sample gain | ≥ 0.9 | 0.908 (fast_hot) | met |
+| cds_sign (project): wrong decisions at ±0.1 V and ±0.76 V steps | 0 | 0 | met |
+| cds_baseline (project): share of a constant level that reaches the comparator | ≤ 0.04 | 0.344 (fast_hot) | missed, pending |
+| pseudo_res_tau (project): Rf·Cf after reset | ≥ 1 ms | -20.8 ms tt, -12.4 ms slow_cold, 1.55 ms fast_hot | missed, pending |
+| decision_noise (project): one decision, from .noise | ≤ 15 aF rms | 24.1 aF tt, 30.6 aF fast_hot; slow_cold gives no operating point | missed, pending |
+| trim_small (project): imbalance ±0.02 and 0.0836 | ±150 aF | within ±45 aF but +232.7 aF at fast_hot, 0.0836 | missed, pending |
+| buffer_error (project): buffer less ladder at codes 1, 2, 31 | ±1 mV | +0.174 mV (fast_hot, code 1) | met |
+| buffer_floor (project): buffer output at code 0 | ≤ 5 mV | 0.82 mV (fast_hot) | met |
+| buffer_phase_margin_low (project): at code 1 | ≥ 45° | 82.2° (fast_hot) | met |
+| ctrl_directed (project): controller's directed test in Icarus | 0 failures | 0 of 193 checks failed | met |
 
-A whole-channel calibration at the typical corner took 2 min 46 s of CPU on one core (`make calib`, one imbalance, measured with `time` on this machine). This is a benchmark, not a timed test.
+A whole-channel calibration at the typical corner took 2 min 56 s of CPU on one core, signoff's own work included (`signoff sim signoff/wenlock.toml calib --corner tt --samples 0 --at imbalance=0.2` on an idle 8-core machine, measured with `time`). This is a benchmark, not a timed test. The whole sign-off run took 25.5 minutes on 8 cores in CI.
 
 ## Using it
 
