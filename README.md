@@ -31,7 +31,7 @@ Every figure below comes from the schematic (no block is drawn yet), from the si
 | buffer_phase_margin: DAC buffer in unity gain | ≥ 45° | 67.3° (fast_hot) | met |
 | startup: power-on settling | ≤ 100 us | 11.1 us tt and slow_cold, 121.7 us fast_hot | missed, pending |
 | noise: input-referred at 25 kHz, tt, from .noise | ≤ 0.06 aF/rtHz | 0.0631 aF/rtHz | missed, pending |
-| power: after calibration, tt | ≤ 45 uW | 14.47 uW | met |
+| power: after calibration, tt (vdd, vref and the 1 uA reference; the controller's logic runs in d_cosim and draws nothing) | ≤ 45 uW | 14.47 uW | met |
 | supply_current: after calibration, tt (stretch) | ≤ 15 uA | 14.41 uA | met |
 | model_agreement, logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | no bench yet | pending |
 | cds_gain (project): three-sample gain | ≥ 0.9 | 0.908 (fast_hot) | met |
