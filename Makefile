@@ -14,6 +14,7 @@ KIT       := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC  := $(KIT)/libs.tech/xschem/xschemrc
 BUILD     := build
 CONFIG    := signoff/wenlock.toml
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL       := rtl/trim_ctrl.sv
@@ -23,26 +24,11 @@ CORNER    ?= tt
 
 need = $(if $(shell command -v $(1)),,$(error $(1) is not on PATH))
 
-.PHONY: all netlists schematics check-schematics cosim lint rtl-test measure-test calib sim signoff test clean
+.PHONY: all netlists cosim lint rtl-test measure-test calib sim signoff test clean
 
 all: netlists cosim
 
 netlists: $(NETLISTS)
-
-# Leaf schematics come from their generators
-GENERATORS := scripts/schematics/amplifier/cells.py scripts/schematics/sampler/gen_cells.py \
-              scripts/schematics/trim/cells.py
-
-schematics:
-	for generator in $(GENERATORS); do python3 $$generator cells || exit 1; done
-
-check-schematics:
-	@rm -rf $(BUILD)/schematics && mkdir -p $(BUILD)/schematics
-	for generator in $(GENERATORS); do python3 $$generator $(BUILD)/schematics || exit 1; done
-	@for file in $(BUILD)/schematics/*; do \
-	  cmp -s $$file cells/$$(basename $$file) || { echo "cells/$$(basename $$file) differs from its generator's output"; exit 1; }; \
-	done
-	@echo "every leaf schematic matches its generator"
 
 cosim: $(COSIM)
 
@@ -94,13 +80,13 @@ calib: all
 	$(call need,signoff)
 	signoff sim $(CONFIG) calib --corner tt --samples 0 --at imbalance=-0.2,0,0.2
 
-# Sign-off, every check
+# Sign-off, every check of every configuration
 signoff: all
 	$(call need,signoff)
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # What CI runs
-test: check-schematics all rtl-test measure-test
+test: all rtl-test measure-test
 	@echo "== pending rows"
 	@cat signoff/pending
 	$(MAKE) signoff

@@ -56,7 +56,6 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, and ngspice 45 with d_cosim, xsche
 | `make calib` | builds the netlists and the controller library, then runs a whole-channel calibration at the typical corner at imbalances -0.2, 0 and +0.2 and prints the residual |
 | `make test` | what CI runs: schematic and RTL checks, the measurement tests, the pending list, then `signoff run` whole |
 | `make sim BENCH=gain CORNER=slow_cold` | one bench at one corner while designing |
-| `make schematics` | rewrites the leaf schematics from their generators |
 
 `.ci/run` installs what it needs, checks the chip tools and the kit, and calls `make test`.
 
@@ -95,7 +94,7 @@ Decision 1 sets the polarity with every plate at vss. Decisions 2 to 6 set coars
 
 | folder | content |
 |---|---|
-| cells/ | leaf cells as xschem schematics and symbols, written by the generators in scripts/schematics/ |
+| cells/ | leaf cells as xschem schematics and symbols |
 | netlist/ | hand-written SPICE above the leaves: wenlock_charge_amp, wenlock_channel |
 | rtl/ | controller and its d_cosim wrapper |
 | benches/ | ngspice decks, the sensor model, bench fixtures and the step measurement |
