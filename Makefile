@@ -24,7 +24,7 @@ CORNER    ?= tt
 
 need = $(if $(shell command -v $(1)),,$(error $(1) is not on PATH))
 
-.PHONY: all netlists cosim lint rtl-test measure-test calib sim signoff test clean
+.PHONY: all netlists cosim lint rtl-test measure-test calib sim signoff test crossings recalibration clean
 
 all: netlists cosim
 
@@ -79,6 +79,28 @@ sim: all
 calib: all
 	$(call need,signoff)
 	signoff sim $(CONFIG) calib --corner tt --samples 0 --at imbalance=-0.2,0,0.2
+
+# Shortest bench of each block at the crossings of the ranges, outside CI
+CROSSINGS        := slow_cold_high,fast_hot_low,fast_hot_wcs,slow_cold_bcs
+CROSSING_BENCHES := startup loop_cv loop_cmfb loop_icmfb pseudo_res cds buffer loop_buffer loop_vcmc gain
+RECALIBRATE_AT   := 5.01875e-3
+
+crossings: all
+	$(call need,signoff)
+	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	  --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1
+	python3 scripts/results.py benches/crossings.toml --run crossings --values $(BUILD)/crossings/spec/values.csv \
+	  --listing "make crossings" > $(BUILD)/crossings.rst
+	@tail -3 $(BUILD)/crossings.log
+
+# Calibration with en raised 5 ms after the reset opens, every corner, outside CI
+recalibration: all
+	$(call need,signoff)
+	-signoff sim $(CONFIG) calib --corner tt,slow_cold,fast_hot --samples 0 --at imbalance=-0.2,0.2 \
+	  --at enable_at=$(RECALIBRATE_AT) --out $(BUILD)/recalibration > $(BUILD)/recalibration.log 2>&1
+	python3 scripts/results.py $(CONFIG) --run recalibration --values $(BUILD)/recalibration/spec/values.csv \
+	  --listing "make recalibration" > $(BUILD)/recalibration.rst
+	@tail -3 $(BUILD)/recalibration.log
 
 # Sign-off, every check of every configuration
 signoff: all

@@ -92,8 +92,19 @@ def mean(values):
     return sum(values) / len(values)
 
 
+def enable_rise(table):
+    """First rise of en through half the final supply."""
+    times = column(table, "time")
+    rises = crossings(times, column(table, "v(en)"), column(table, "v(vdd)")[-1] / 2)
+    if not rises:
+        raise MeasureError("en never rose")
+    return rises[0]
+
+
 def measure(table, enable_time=None, settle=PERIOD):
     times = column(table, "time")
+    if enable_time == "record":
+        enable_time = enable_rise(table)
     difference = [n - p for n, p in zip(column(table, "v(outn)"), column(table, "v(outp)"))]
     supply = column(table, "v(vdd)")
     half_supply = supply[-1] / 2
@@ -163,7 +174,7 @@ def measure(table, enable_time=None, settle=PERIOD):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", help="wrdata file of the run")
-    parser.add_argument("--enable", type=float, help="time at which en rises, for a calibration run")
+    parser.add_argument("--enable", help="time at which en rises, for a calibration run, or 'record' to take it from v(en)")
     args = parser.parse_args(argv)
     # A run under signoff leaves its files in its own folder
     folder = os.environ.get("SIGNOFF_DIR")
@@ -171,7 +182,10 @@ def main(argv=None):
         args.table = os.path.join(folder, args.table)
     print(f"reading {args.table}", file=sys.stderr)
     try:
-        figures = measure(read_table(args.table), args.enable)
+        enable = args.enable
+        if enable not in (None, "record"):
+            enable = float(enable)
+        figures = measure(read_table(args.table), enable)
     except MeasureError as error:
         print(f"step_measure: {error}", file=sys.stderr)
         return 1

@@ -32,6 +32,7 @@ def synthetic(residual_af=80.0, drift_v_per_s=200.0, swap=False, done=True, acce
             "time": t, "v(outp)": outp, "v(outn)": outn, "v(mod)": 1.2 if high else 0.0,
             "v(done)": 1.2 if done and t >= DONE else 0.0, "v(acc)": a, "v(vdd)": 1.2,
             "i(vdd)": -10e-6, "i(vref)": -4e-6, "v(vref)": 0.5, "v(ibias)": 0.6,
+            "v(en)": 1.2 if t >= ENABLE else 0.0,
         })
     return rows
 
@@ -100,6 +101,25 @@ class StepMeasureTest(unittest.TestCase):
         print("done never rises")
         with self.assertRaises(step_measure.MeasureError):
             self.run_on(synthetic(done=False))
+
+    def test_enable_taken_from_the_record(self):
+        print("enable time from v(en)")
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "run.txt")
+            write(synthetic(80.0), path)
+            figures = step_measure.measure(step_measure.read_table(path), "record")
+        self.assertAlmostEqual(figures["done_periods"], (DONE - ENABLE) / 40e-6, delta=0.01)
+
+    def test_enable_that_never_rises_fails(self):
+        print("en never rises")
+        rows = synthetic(80.0)
+        for row in rows:
+            row["v(en)"] = 0.0
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "run.txt")
+            write(rows, path)
+            with self.assertRaises(step_measure.MeasureError):
+                step_measure.measure(step_measure.read_table(path), "record")
 
     def test_missing_file_fails(self):
         print("missing file")

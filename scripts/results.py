@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+"""Results table from a sign-off run's spec/values.csv."""
+
+import argparse
+import csv
+import math
+import pathlib
+import sys
+import tomllib
+
+BEGIN = "<!-- results: written by scripts/results.py from the run's spec/values.csv -->"
+END = "<!-- end of results -->"
+
+
+def load_config(path):
+    """Rows of a configuration and of the files that it includes, in order."""
+    path = pathlib.Path(path)
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    rows = []
+    if "include" in config:
+        included = config["include"]
+        for name in included if isinstance(included, list) else [included]:
+            rows += load_config(name)[1]
+    rows += config.get("spec", [])
+    name = config.get("name", path.stem)
+    return name, rows
+
+
+def pending_keys(path):
+    keys = set()
+    for line in pathlib.Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def read_values(path):
+    values = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                number = float(record["value"])
+            except ValueError:
+                raise SystemExit(f"{path}: row {record['row']} at {record['where']} has no number: {record['value']!r}")
+            values.setdefault(record["row"], []).append((number, record["where"], record["unit"], record["netlist"]))
+    return values
+
+
+def figure(number):
+    if number == 0:
+        return "0"
+    digits = max(0, 3 - int(math.floor(math.log10(abs(number)))))
+    return f"{number:.{min(digits, 4)}f}"
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        text = f"{row['min']:g} to {row['max']:g}"
+    elif "min" in row:
+        text = f"≥ {row['min']:g}"
+    else:
+        text = f"≤ {row['max']:g}"
+    return f"{text} {unit}".strip()
+
+
+def within(row, number):
+    return ("min" not in row or number >= row["min"]) and ("max" not in row or number <= row["max"])
+
+
+def statistic(row, samples):
+    numbers = [number for number, *_ in samples]
+    kind = row.get("statistic")
+    if not kind:
+        return None
+    mean = sum(numbers) / len(numbers)
+    sigma = math.sqrt(sum((number - mean) ** 2 for number in numbers) / max(len(numbers) - 1, 1))
+    if kind == "sigma":
+        return sigma
+    if kind == "mean":
+        return mean
+    if kind == "3sigma":
+        return 3 * sigma
+    if kind == "sigma/mean":
+        return sigma / mean
+    raise SystemExit(f"row {row['name']}: statistic {kind} is not known here")
+
+
+def table(configs, values_dir, pending):
+    lines = ["| Row | Limit | Result | From | Status |", "|---|---|---|---|---|"]
+    for config in configs:
+        name, rows = load_config(config)
+        values_path = pathlib.Path(values_dir.format(name=name))
+        values = read_values(values_path) if values_path.exists() else {}
+        for row in rows:
+            key = f"{name}:spec:{row['name']}"
+            samples = values.get(row["name"], [])
+            listed = key in pending
+            if not samples:
+                result, source, state = "no figure in this run", "", "not measured"
+            else:
+                sources = sorted({netlist for *_, netlist in samples})
+                source = ", ".join(sources)
+                summary = statistic(row, samples)
+                if summary is not None:
+                    result = f"{row['statistic']} {figure(summary)} over {len(samples)} runs"
+                    state = "met" if within(row, summary) else "missed"
+                else:
+                    low = min(samples)
+                    high = max(samples)
+                    failing = [sample for sample in samples if not within(row, sample[0])]
+                    worst = failing[0] if failing else (high if "max" in row else low)
+                    if failing:
+                        worst = max(failing, key=lambda sample: abs(sample[0]))
+                    span = figure(low[0]) if low[0] == high[0] else f"{figure(low[0])} to {figure(high[0])}"
+                    result = f"{span} ({len(samples)} runs), worst {figure(worst[0])} at {worst[1]}"
+                    state = "missed" if failing else "met"
+            if row.get("stretch"):
+                state = f"stretch, {state}"
+            if listed:
+                state = f"{state}, pending"
+            lines.append(f"| {name}: {row['name']}, {row.get('about', '')} | {limit_text(row)} | {result} | {source} | {state} |")
+    return "\n".join(lines)
+
+
+def listing(configs, values_path, command):
+    """Every figure of a run with its limit, as an RST table."""
+    rows = {}
+    for config in configs:
+        rows.update({row["name"]: row for row in load_config(config)[1]})
+    values = read_values(values_path)
+    lines = [f"Made by ``{command}``, read from its spec/values.csv.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Row", "     - Where", "     - Value", "     - Limit", "     - Status"]
+    for name, samples in values.items():
+        row = rows.get(name)
+        for number, where, unit, netlist in samples:
+            state = ("met" if within(row, number) else "missed") if row else "no limit"
+            limit = limit_text(row) if row else ""
+            lines += [f"   * - {name}", f"     - {where}", f"     - {figure(number)} {unit}",
+                      f"     - {limit}", f"     - {state} ({netlist})"]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("configs", nargs="+", help="sign-off configurations, in table order")
+    parser.add_argument("--run", required=True, help="name of the run that made the values")
+    parser.add_argument("--values", default="build/signoff/{name}/spec/values.csv")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--readme", help="rewrite the results block of this file in place")
+    parser.add_argument("--listing", metavar="COMMAND",
+                        help="list every figure of --values with its limit, for a run made by COMMAND")
+    arguments = parser.parse_args()
+
+    if arguments.listing:
+        print(listing(arguments.configs, arguments.values, arguments.listing))
+        return
+
+    print(f"reading {len(arguments.configs)} configurations", file=sys.stderr)
+    body = table(arguments.configs, arguments.values, pending_keys(arguments.pending))
+    block = f"{BEGIN}\nFigures of {arguments.run}.\n\n{body}\n{END}"
+    if not arguments.readme:
+        print(block)
+        return
+    path = pathlib.Path(arguments.readme)
+    text = path.read_text()
+    if BEGIN not in text or END not in text:
+        raise SystemExit(f"{path} has no results block to rewrite")
+    head, rest = text.split(BEGIN, 1)
+    tail = rest.split(END, 1)[1]
+    path.write_text(head + block + tail)
+    print(f"rewrote the results block of {path}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
