@@ -2,9 +2,10 @@
 
 .param imbalance=0
 .param vexc=0.5
-.param enable_at=60u
-.param accel_at=680u
-.param stop_at=820u
+.param reset_at=18.75u
+.param enable_at=58.75u
+.param accel_at={enable_at+660u}
+.param stop_at={accel_at+160u}
 
 * Supplies ramp up in 10 us; references through their source impedances
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -25,8 +26,9 @@ rexc exc_source rotor 1k
 vexcb excb_source 0 pulse({vexc} 0 21.25u 20n 20n 19.98u 40u)
 rexcb excb_source excb 1k
 
-* Power-on reset held for 20 us, enable once the amplifier has settled
-vrst rst_source 0 pwl(0 0 20u 0 20.005u {vdd})
+* Power-on reset, enable once the amplifier has settled
+* Both change on falling clock edges, half a clock from the edges on which the controller acts.
+vrst rst_source 0 pwl(0 0 {reset_at} 0 {reset_at+5n} {vdd})
 rrst rst_source rst_n 100
 ven en_source 0 pwl(0 0 {enable_at} 0 {enable_at+5n} {vdd})
 ren en_source en 100
@@ -60,11 +62,11 @@ xcontroller clk rst_n en mod cmp pol coarse4 coarse3 coarse2 coarse1 coarse0
 .tran 1u {stop_at} uic
 
 .control
-save v(outp) v(outn) v(mod) v(done) v(acc) v(vdd) v(vref) v(ibias) i(vdd) i(vref) v(cmp) v(strobe)
+save v(outp) v(outn) v(mod) v(en) v(done) v(acc) v(vdd) v(vref) v(ibias) i(vdd) i(vref) v(cmp) v(strobe)
 + v(coarse4) v(coarse3) v(coarse2) v(coarse1) v(coarse0) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0) v(half) v(pol)
 run
 set wr_vecnames
 set wr_singlescale
-wrdata calib.txt v(outp) v(outn) v(mod) v(done) v(acc) v(vdd) v(vref) v(ibias) i(vdd) i(vref)
+wrdata calib.txt v(outp) v(outn) v(mod) v(en) v(done) v(acc) v(vdd) v(vref) v(ibias) i(vdd) i(vref)
 .endc
 .end
