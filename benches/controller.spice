@@ -2,14 +2,14 @@
 
 * Inputs and outputs cross at mid-supply; the library is the Verilator build of the RTL.
 .subckt wenlock_controller clk rst_n en mod cmp pol coarse4 coarse3 coarse2 coarse1 coarse0
-+ fine4 fine3 fine2 fine1 fine0 half sel_cp sel_cn sel_fp sel_fn cds_rst cds_trk cds_x strobe cmp_en
++ fine4 fine3 fine2 fine1 fine0 half sel_cp sel_cn sel_fp sel_fn cds_rst amp_rst strobe cmp_en
 + done fault
 abridge_in [clk rst_n en mod cmp] [dclk drst_n den dmod dcmp] to_logic
 actrl [dclk drst_n den dmod dcmp] [dpol dc4 dc3 dc2 dc1 dc0 df4 df3 df2 df1 df0 dhalf dscp dscn dsfp dsfn
-+ dcds_rst dcds_trk dcds_x dstrobe dcmp_en ddone dfault] null trim_ctrl
++ dcds_rst damp_rst dstrobe dcmp_en ddone dfault] null trim_ctrl
 abridge_out [dpol dc4 dc3 dc2 dc1 dc0 df4 df3 df2 df1 df0 dhalf dscp dscn dsfp dsfn
-+ dcds_rst dcds_trk dcds_x dstrobe dcmp_en ddone dfault] [pol coarse4 coarse3 coarse2 coarse1 coarse0
-+ fine4 fine3 fine2 fine1 fine0 half sel_cp sel_cn sel_fp sel_fn cds_rst cds_trk cds_x strobe cmp_en
++ dcds_rst damp_rst dstrobe dcmp_en ddone dfault] [pol coarse4 coarse3 coarse2 coarse1 coarse0
++ fine4 fine3 fine2 fine1 fine0 half sel_cp sel_cn sel_fp sel_fn cds_rst amp_rst strobe cmp_en
 + done fault] to_analog
 .model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1n fall_delay=1n
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n

@@ -15,8 +15,7 @@ module trim_ctrl (
   output logic       sel_fp,
   output logic       sel_fn,
   output logic       cds_rst,
-  output logic       cds_trk,
-  output logic       cds_x,
+  output logic       amp_rst,
   output logic       strobe,
   output logic       cmp_en,
   output logic       done,
@@ -26,10 +25,10 @@ module trim_ctrl (
   typedef enum logic [2:0] {IDLE, ARM, RUN, DONE, FAULT} state_t;
 
   localparam logic [3:0] HIGH_SAMPLE = 4'd4;
-  localparam logic [3:0] CROSS_OVER  = 4'd5;
   localparam logic [3:0] STROBE_ON   = 4'd11;
   localparam logic [3:0] DECIDE      = 4'd12;
-  localparam logic [3:0] LOW_SAMPLE  = 4'd13;
+  localparam logic [3:0] STROBE_OFF  = 4'd13;
+  localparam logic [3:0] LAST_PHASE  = 4'd15;
   localparam logic [3:0] LAST_STEP   = 4'd11;
   localparam logic [4:0] FINE_MID    = 5'd8;
   localparam logic [4:0] MOD_TIMEOUT = 5'd31;
@@ -47,14 +46,16 @@ module trim_ctrl (
   logic       keep;
   logic [2:0] trial_bit;
 
-  assign mod_rise   = mod & ~mod_q;
-  assign mod_edge   = mod ^ mod_q;
-  assign next_phase = mod_rise ? 4'd0 : phase + 4'd1;
-  assign keep       = (cmp == pol);
+  assign mod_rise = mod & ~mod_q;
+  assign mod_edge = mod ^ mod_q;
+  assign keep     = (cmp == pol);
+
+  // The phase sticks at 15 until mod rises, so no event fires on a stopped or unseen excitation.
+  assign next_phase = mod_rise ? 4'd0 : (phase == LAST_PHASE) ? LAST_PHASE : phase + 4'd1;
 
   // Bit under trial: coarse bits for steps 2 to 6, fine bits for steps 7 to 11
   // Steps 7 to 11 give 11 - step, which is 3 - step modulo 8
-  assign trial_bit  = (step <= 4'd6) ? 3'd6 - step[2:0] : 3'd3 - step[2:0];
+  assign trial_bit = (step <= 4'd6) ? 3'd6 - step[2:0] : 3'd3 - step[2:0];
 
   // Plate enables follow the codes; the half step counts as a fine code
   assign sel_cp = ~pol & (coarse != 5'd0);
@@ -67,7 +68,7 @@ module trim_ctrl (
     if (!rst_n) begin
       en_sync <= 2'b00;
       mod_q   <= 1'b0;
-      phase   <= 4'd0;
+      phase   <= LAST_PHASE;
     end else begin
       en_sync <= {en_sync[0], en};
       mod_q   <= mod;
@@ -94,8 +95,7 @@ module trim_ctrl (
     fine    <= 5'd0;
     half    <= 1'b0;
     cds_rst <= 1'b1;
-    cds_trk <= 1'b1;
-    cds_x   <= 1'b0;
+    amp_rst <= 1'b0;
     strobe  <= 1'b0;
     cmp_en  <= 1'b0;
     done    <= 1'b0;
@@ -109,14 +109,13 @@ module trim_ctrl (
     end else if (!en_sync[1]) begin
       rest();
     end else if ((state == ARM || state == RUN) && quiet == MOD_TIMEOUT && !mod_edge) begin
-      // Stop on a missing excitation: hold the codes and park the sampler
+      // Stop on a missing excitation: hold the codes, park the sampler, open the Cf reset
       state   <= FAULT;
       fault   <= 1'b1;
       cmp_en  <= 1'b0;
       strobe  <= 1'b0;
       cds_rst <= 1'b1;
-      cds_trk <= 1'b1;
-      cds_x   <= 1'b0;
+      amp_rst <= 1'b0;
     end else begin
       case (state)
         IDLE: begin
@@ -124,26 +123,26 @@ module trim_ctrl (
           cmp_en <= 1'b1;
         end
 
+        // First Cf reset at the next R12; decision 1 takes the frame after it
         ARM: begin
-          if (mod_rise) begin
-            state <= RUN;
-            step  <= 4'd0;
+          if (next_phase == DECIDE) begin
+            state   <= RUN;
+            step    <= 4'd1;
+            amp_rst <= 1'b1;
           end
         end
 
         RUN: begin
           case (next_phase)
-            HIGH_SAMPLE: if (step != 4'd0) cds_trk <= 1'b0;
-            CROSS_OVER:  if (step != 4'd0) cds_x   <= 1'b1;
-            STROBE_ON:   if (step != 4'd0) strobe  <= 1'b1;
-            LOW_SAMPLE: begin
+            HIGH_SAMPLE: cds_rst <= 1'b0;
+            STROBE_ON:   strobe  <= 1'b1;
+            STROBE_OFF: begin
               strobe  <= 1'b0;
-              cds_rst <= 1'b0;
+              amp_rst <= 1'b0;
             end
             DECIDE: begin
-              cds_x   <= 1'b0;
-              cds_trk <= 1'b1;
               cds_rst <= 1'b1;
+              amp_rst <= 1'b1;
               step    <= step + 4'd1;
 
               // Polarity, then coarse bits 4 to 0, then fine bits 4 to 0
@@ -165,19 +164,21 @@ module trim_ctrl (
                 if (step != LAST_STEP) fine[trial_bit - 3'd1] <= 1'b1;
               end
 
-              // Finish: centre the result with the half step and power the comparator down
+              // Finish: centre the result with the half step, leave the Cf reset open
+              // and power the comparator down
               if (step == LAST_STEP) begin
-                state  <= DONE;
-                half   <= 1'b1;
-                done   <= 1'b1;
-                cmp_en <= 1'b0;
+                state   <= DONE;
+                half    <= 1'b1;
+                done    <= 1'b1;
+                cmp_en  <= 1'b0;
+                amp_rst <= 1'b0;
               end
             end
             default: ;
           endcase
         end
 
-        DONE: if (next_phase == LOW_SAMPLE) strobe <= 1'b0;
+        DONE: if (next_phase == STROBE_OFF) strobe <= 1'b0;
 
         FAULT: ;
 

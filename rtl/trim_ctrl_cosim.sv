@@ -5,7 +5,7 @@
 // The ngspice shim reorders scalar ports, so every signal travels in one of two vectors.
 module trim_ctrl_cosim (
   input  logic [4:0]  inputs,
-  output logic [22:0] outputs
+  output logic [21:0] outputs
 );
 
   logic       pol;
@@ -17,8 +17,7 @@ module trim_ctrl_cosim (
   logic       sel_fp;
   logic       sel_fn;
   logic       cds_rst;
-  logic       cds_trk;
-  logic       cds_x;
+  logic       amp_rst;
   logic       strobe;
   logic       cmp_en;
   logic       done;
@@ -39,8 +38,7 @@ module trim_ctrl_cosim (
     .sel_fp (sel_fp),
     .sel_fn (sel_fn),
     .cds_rst(cds_rst),
-    .cds_trk(cds_trk),
-    .cds_x  (cds_x),
+    .amp_rst(amp_rst),
     .strobe (strobe),
     .cmp_en (cmp_en),
     .done   (done),
@@ -48,6 +46,6 @@ module trim_ctrl_cosim (
   );
 
   assign outputs = {pol, coarse, fine, half, sel_cp, sel_cn, sel_fp, sel_fn,
-                    cds_rst, cds_trk, cds_x, strobe, cmp_en, done, fault};
+                    cds_rst, amp_rst, strobe, cmp_en, done, fault};
 
 endmodule
