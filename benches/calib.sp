@@ -38,9 +38,9 @@ xsensor rotor sp sn acc wenlock_sensor imbalance={imbalance}
 * Channel and controller
 xchannel vdd vss vref ibias excb mod rst_n sp sn outp outn cmp
 + coarse4 coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 half
-+ sel_cp sel_cn sel_fp sel_fn cds_rst cds_trk cds_x strobe cmp_en wenlock_channel
++ sel_cp sel_cn sel_fp sel_fn cds_rst amp_rst strobe cmp_en wenlock_channel
 xcontroller clk rst_n en mod cmp pol coarse4 coarse3 coarse2 coarse1 coarse0
-+ fine4 fine3 fine2 fine1 fine0 half sel_cp sel_cn sel_fp sel_fn cds_rst cds_trk cds_x strobe cmp_en
++ fine4 fine3 fine2 fine1 fine0 half sel_cp sel_cn sel_fp sel_fn cds_rst amp_rst strobe cmp_en
 + done fault wenlock_controller
 
 

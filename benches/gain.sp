@@ -23,7 +23,8 @@ rexcb excb_source excb 1k
 vrst rst_source 0 pwl(0 0 20u 0 20.005u {vdd})
 rrst rst_source rst_n 100
 
-* Codes as a finished calibration at zero imbalance leaves them: half step on the sn side
+* Codes as a finished calibration at zero imbalance leaves them: half step on the sn side,
+* sampler in reset, Cf reset open and comparator off
 vlow low 0 0
 vhigh high_source 0 {vdd}
 rhigh high_source high 100
@@ -34,7 +35,7 @@ xsensor rotor sp sn acc wenlock_sensor imbalance=0
 
 xchannel vdd vss vref ibias excb mod rst_n sp sn outp outn cmp
 + low low low low low low low low low low high
-+ low low low high high high low low low wenlock_channel
++ low low low high high low low low wenlock_channel
 
 .include benches/sensor.spice
 .include netlist/wenlock_charge_amp.spice

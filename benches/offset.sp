@@ -19,8 +19,8 @@ binp inp_source 0 v={vcm}+v(ramp)/2
 binn inn_source 0 v={vcm}-v(ramp)/2
 rinp inp_source inp 10k
 rinn inn_source inn 10k
-cinp inp 0 250f
-cinn inn 0 250f
+cinp inp 0 300f
+cinn inn 0 300f
 
 * Strobe every 2.5 us, high for 1.25 us
 vstrobe strobe_source 0 pulse(0 {vdd} 2u 5n 5n 1.245u 2.5u)

@@ -7,13 +7,10 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -90 80 -90 {}
-L 4 80 -90 80 90 {}
-L 4 80 90 -80 90 {}
-L 4 -80 90 -80 -90 {}
-B 5 -102.5 -72.5 -97.5 -67.5 {name=vdd dir=inout}
-L 4 -100 -70 -80 -70 {}
-T {vdd} -75 -76 0 0 0.2 0.2 {}
+L 4 -80 -70 80 -70 {}
+L 4 80 -70 80 70 {}
+L 4 80 70 -80 70 {}
+L 4 -80 70 -80 -70 {}
 B 5 -102.5 -52.5 -97.5 -47.5 {name=vss dir=inout}
 L 4 -100 -50 -80 -50 {}
 T {vss} -75 -56 0 0 0.2 0.2 {}
@@ -29,17 +26,11 @@ T {vcmc} -75 4 0 0 0.2 0.2 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=rst dir=in}
 L 4 -100 30 -80 30 {}
 T {rst} -75 24 0 0 0.2 0.2 {}
-B 5 -102.5 47.5 -97.5 52.5 {name=trk dir=in}
-L 4 -100 50 -80 50 {}
-T {trk} -75 44 0 0 0.2 0.2 {}
-B 5 -102.5 67.5 -97.5 72.5 {name=x dir=in}
-L 4 -100 70 -80 70 {}
-T {x} -75 64 0 0 0.2 0.2 {}
-B 5 97.5 -72.5 102.5 -67.5 {name=fa dir=out}
-L 4 80 -70 100 -70 {}
-T {fa} 75 -76 0 1 0.2 0.2 {}
-B 5 97.5 -52.5 102.5 -47.5 {name=fb dir=out}
+B 5 97.5 -52.5 102.5 -47.5 {name=fa dir=out}
 L 4 80 -50 100 -50 {}
-T {fb} 75 -56 0 1 0.2 0.2 {}
-T {@symname} 0 -105 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 95 0 0 0.2 0.2 {hcenter=true}
+T {fa} 75 -56 0 1 0.2 0.2 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=fb dir=out}
+L 4 80 -30 100 -30 {}
+T {fb} 75 -36 0 1 0.2 0.2 {}
+T {@symname} 0 -85 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 75 0 0 0.2 0.2 {hcenter=true}

@@ -2,7 +2,7 @@
 
 .subckt wenlock_channel vdd vss vref ibias excb mod rst_n sp sn outp outn cmp
 + coarse4 coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 half
-+ sel_cp sel_cn sel_fp sel_fn cds_rst cds_trk cds_x strobe cmp_en
++ sel_cp sel_cn sel_fp sel_fn cds_rst amp_rst strobe cmp_en
 
 * bridge capacitors, C0 each, top plate on the summing node
 XCbp sp excb cap_cmim w=9.777u l=9.777u m=1
@@ -10,10 +10,13 @@ XCbn sn excb cap_cmim w=9.777u l=9.777u m=1
 
 * charge amplifier and its bias
 xamp sp sn outp outn outp outn outp outn vdd vss vbp vcp vcn vbn vcm rst wenlock_charge_amp
-xbias vdd vss ibias rst_n cmp_en_drive vcm vcmc rst ib_cmp ib_bufc ib_buff vbp vcp vcn vbn bias
+xbias vdd vss ibias amp_rst_n cmp_en_drive vcm vcmc rst ib_cmp ib_bufc ib_buff vbp vcp vcn vbn bias
+
+* Cf reset: power-on reset or the controller's per-frame reset (amp_rst_n = rst_n and not amp_rst)
+xreset_or amp_rst_n amp_rst_drive rst_n vdd vss sg13g2_nor2b_1
 
 * sampler and comparator
-xcds vdd vss outp outn vcmc cds_rst_drive cds_trk_drive cds_x_drive fa fb cds
+xcds vss outp outn vcmc cds_rst_drive fa fb cds
 xcmp vdd vss fa fb strobe_drive cmp_en_drive ib_cmp cmp_raw comparator
 xbuf_cmp cmp cmp_raw vdd vss sg13g2_buf_1
 
@@ -52,8 +55,7 @@ xbuf_scn sel_cn_drive sel_cn vdd vss sg13g2_buf_1
 xbuf_sfp sel_fp_drive sel_fp vdd vss sg13g2_buf_1
 xbuf_sfn sel_fn_drive sel_fn vdd vss sg13g2_buf_1
 xbuf_rst cds_rst_drive cds_rst vdd vss sg13g2_buf_1
-xbuf_trk cds_trk_drive cds_trk vdd vss sg13g2_buf_1
-xbuf_x cds_x_drive cds_x vdd vss sg13g2_buf_1
+xbuf_amp_rst amp_rst_drive amp_rst vdd vss sg13g2_buf_1
 xbuf_strobe strobe_drive strobe vdd vss sg13g2_buf_1
 xbuf_cmp_en cmp_en_drive cmp_en vdd vss sg13g2_buf_1
 
