@@ -8,7 +8,7 @@ import sys
 
 PERIOD = 40e-6
 SENSITIVITY_AF_PER_G = 200.0
-# Sample points of the three-sample scheme, from the rising excitation edge
+# Sample points from the rising excitation edge: low before, high, low after
 LOW_BEFORE = -6.25e-6
 HIGH = 11.25e-6
 LOW_AFTER = 28.75e-6
