@@ -1,10 +1,11 @@
 * DAC buffer loop gain in unity gain
 
 .param code=31
+.param fine=0
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-xfixture vdd vss ladder out ib wenlock_buffer_fixture code={code}
+xfixture vdd vss ladder out ib wenlock_buffer_fixture code={code} fine={fine}
 xbuffer vdd vss ladder feedback out ib dac_buffer
 
 * Break the loop between the output and the inverting input
