@@ -189,8 +189,8 @@ T {MT: always-on copy of ML, keeps every 2R branch equal} 1960 80 0 0 0.2 0.2 {}
 T {ML: 1u, Ron of a few kOhm, under 1 % of the 2R leg} 100 140 0 0 0.2 0.2 {}
 T {MIP, MIN: minimum inverter, drives two gates} 100 330 0 0 0.2 0.2 {}
 T {Break-before-make: gl = NOR(b, gh) and gh = NOR(b_n, gl), so a switch gate rises only once the other gate is low} 100 1000 0 0 0.2 0.2 {}
-T {MG*P: 0.15u x 1u, two in series, weak pull-up, a gate rises over a few ns after the other has fallen} 100 1030 0 0 0.2 0.2 {}
-T {MG*N: 0.3u x 0.13u, strong pull-down, a switch turns off in about 0.1 ns} 100 1060 0 0 0.2 0.2 {}
+T {MG*P: 0.15u x 1u, two in series, weak pull-up, leaves 1 to 2 ns with both switches off at each change} 100 1030 0 0 0.2 0.2 {}
+T {MG*N: 0.3u x 0.13u, strong pull-down, a switch is off before the weak pull-up raises the other} 100 1060 0 0 0.2 0.2 {}
 T {CE*, CO: estimated wire loads} 100 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 420 0 0 {name=MGL1P0 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 390 0 1 {name=l201 lab=vdd}

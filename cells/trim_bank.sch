@@ -308,11 +308,11 @@ C {lab_pin.sym} 0 -270 0 1 {name=l222 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 100 -300 0 0 {name=CSN model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 100 -330 0 1 {name=l223 lab=sn}
 C {lab_pin.sym} 100 -270 0 1 {name=l224 lab=vss}
-T {MA*P, MB*P: 0.15u x 4u, weak pull-up, a switch gate rises over ns, so each switch turns on only after the other is off} -40 -120 0 0 0.2 0.2 {}
-T {MA*N, MB*N: 0.3u x 0.13u, pull a switch gate down in a fraction of a ns} -40 -150 0 0 0.2 0.2 {}
+T {MA*P, MB*P: 0.15u x 4u, weak pull-up, so each switch turns on only after the other is off} -40 -120 0 0 0.2 0.2 {}
+T {MA*N, MB*N: 0.3u x 0.13u, strong pull-down, so a switch turns off before the other turns on} -40 -150 0 0 0.2 0.2 {}
 T {MC*P, MC*N: minimum inverter, drives one gate pair} -40 -180 0 0 0.2 0.2 {}
 T {MS*D, MS*G: equal NMOS, injection mirrors between the two edges} 680 -140 0 0 0.2 0.2 {}
-T {MS*D, MS*G: 0.3u x 0.13u, Ron of a few kOhm, a 37 fF plate settles in a few ns} 680 -170 0 0 0.2 0.2 {}
+T {MS*D, MS*G: 0.3u x 0.13u, Ron of a few kOhm against a plate of at most 37 fF} 680 -170 0 0 0.2 0.2 {}
 T {CP*, CG*, CSP, CSN: estimated wire loads} 1920 -60 0 0 0.2 0.2 {}
 T {unit 1.19u x 1.19u, 2.31 fF, just above the MIM area minimum} 880 -140 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
