@@ -21,7 +21,7 @@ let ladder_mv = 1000 * v(ladder)
 print ladder_mv error_mv
 
 * Drain-source voltage above the model's saturation voltage, each amplifying device
-let margin = vector(16)
+let margin = vector(15)
 let margin[0] = v(vdd) - v(xbuffer.vbnc) - abs(@n.xbuffer.xmpc.nsg13_lv_pmos[vdss])
 let margin[1] = v(xbuffer.vbpc) - abs(@n.xbuffer.xmnc.nsg13_lv_nmos[vdss])
 let margin[2] = v(vdd) - v(xbuffer.tail) - abs(@n.xbuffer.xmpt.nsg13_lv_pmos[vdss])
@@ -37,7 +37,6 @@ let margin[11] = v(xbuffer.f1) - abs(@n.xbuffer.xmn3.nsg13_lv_nmos[vdss])
 let margin[12] = v(xbuffer.f2) - abs(@n.xbuffer.xmn4.nsg13_lv_nmos[vdss])
 let margin[13] = v(out) - abs(@n.xbuffer.xmno.nsg13_lv_nmos[vdss])
 let margin[14] = v(vdd) - v(out) - abs(@n.xbuffer.xmpo.nsg13_lv_pmos[vdss])
-let margin[15] = margin[14]
 print margin
 let headroom_mv = 1000 * vecmin(margin)
 print headroom_mv
