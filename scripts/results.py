@@ -143,6 +143,31 @@ def listing(configs, values_path, command):
     return "\n".join(lines)
 
 
+def corner_table(configs, values_dir, corners):
+    """Every row's figures at each corner, least to greatest, as an RST table."""
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row"]
+    lines += [f"     - {corner}" for corner in corners] + ["     - Unit", "     - From"]
+    for config in configs:
+        name, rows = load_config(config)
+        values_path = pathlib.Path(values_dir.format(name=name))
+        values = read_values(values_path) if values_path.exists() else {}
+        for row in rows:
+            samples = values.get(row["name"], [])
+            lines.append(f"   * - {row.get('about', row['name'])} ({row['name']})")
+            for corner in corners:
+                here = [number for number, where, *_ in samples if where.split()[0] == corner]
+                if not here:
+                    cell = ""
+                elif min(here) == max(here):
+                    cell = figure(here[0])
+                else:
+                    cell = f"{figure(min(here))} to {figure(max(here))}"
+                lines.append(f"     - {cell}")
+            sources = ", ".join(sorted({netlist for *_, netlist in samples})) or "no figure"
+            lines += [f"     - {row.get('unit', '')}", f"     - {sources}"]
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("configs", nargs="+", help="sign-off configurations, in table order")
@@ -152,7 +177,23 @@ def main():
     parser.add_argument("--readme", help="rewrite the results block of this file in place")
     parser.add_argument("--listing", metavar="COMMAND",
                         help="list every figure of --values with its limit, for a run made by COMMAND")
+    parser.add_argument("--datasheet", help="rewrite the results block of this RST file with a table by corner")
+    parser.add_argument("--corners", default="tt,slow_cold,fast_hot")
     arguments = parser.parse_args()
+
+    if arguments.datasheet:
+        path = pathlib.Path(arguments.datasheet)
+        text = path.read_text()
+        begin, end = ".. results: written by scripts/results.py", ".. end of results"
+        if begin not in text or end not in text:
+            raise SystemExit(f"{path} has no results block to rewrite")
+        head, rest = text.split(begin, 1)
+        tail = rest.split(end, 1)[1]
+        body = corner_table(arguments.configs, arguments.values, arguments.corners.split(","))
+        path.write_text(f"{head}{begin} from the spec/values.csv of {arguments.run}\n\n"
+                        f"Figures of {arguments.run}.\n\n{body}\n\n{end}{tail}")
+        print(f"rewrote the results block of {path}", file=sys.stderr)
+        return
 
     if arguments.listing:
         print(listing(arguments.configs, arguments.values, arguments.listing))
