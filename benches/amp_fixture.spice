@@ -1,41 +1,52 @@
 * Charge amplifier surroundings
 
-* Everything that loads the charge amplifier in the channel, held still: bias from a 1 uA reference,
-* the sensor and bridge capacitors with their drives at rest, and the trim plates at vss. The sampler
-* stands in as its capacitances in the tracking state (250 fF from each output to its reset level and
-* 2 x 250 fF across the outputs), because with its switches and the comparator's latch the operating
-* point does not converge. Its switches add a pole near 60 MHz, far above the loops' crossovers.
+* Everything that loads the charge amplifier in the channel: bias from a 1 uA reference, the sensor
+* and bridge capacitors with their drives, the trim path (both ladders at code 31 with the half step,
+* their buffers and the trim bank) and the sampler. The sampler is its 250 fF series capacitors with
+* the comparator side held at vcmc, its state from R12 to R4 and its heaviest load. With running = 1
+* the excitation runs at 25 kHz, and plates = 1 puts every trim plate on its buffer (the high phase).
 .subckt wenlock_amp_fixture vdd vss rst_n sp sn outp outn vbp vcp vcn vbn vcm rst
-+ imbalance=0 vexc=0.5
++ imbalance=0 vexc=0.5 running=0 plates=0
 
 * reference current through its source impedance
 iref vdd ibias 1u
 rref vdd ibias 100meg
 
-* sensor at rest, exc low and excb high
-vexc exc_source vss 0
+* sensor and bridge capacitors, exc low and excb high while the excitation rests
+vexc exc_source vss pulse(0 {vexc*running} 40u 20n 20n 19.98u 40u)
 rexc exc_source rotor 1k
-vexcb excb_source vss {vexc}
+vexcb excb_source vss pulse({vexc} {vexc*(1-running)} 40u 20n 20n 19.98u 40u)
 rexcb excb_source excb 1k
 cplus rotor sp {144.96f*(1+imbalance/2)}
 cminus rotor sn {144.96f*(1-imbalance/2)}
 XCbp sp excb cap_cmim w=9.777u l=9.777u m=1
 XCbn sn excb cap_cmim w=9.777u l=9.777u m=1
 
-* bias, sampler, comparator and trim plates
-vplate plate vss {vexc/2}
+* bias
 xbias vdd vss ibias rst_n vdd vcm vcmc rst ib_cmp ib_bufc ib_buff vbp vcp vcn vbn bias
+xload_cmp ib_cmp ib_cmp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
+
+* sampler, held, and the comparator's input
 csample_p outp vcmc 250f
 csample_n outn vcmc 250f
-csample_across outp outn 500f
-xload_cmp ib_cmp ib_cmp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
-xtrim vdd vss sp sn plate plate vss vss vss vss trim_bank
-xload_bufc ib_bufc ib_bufc vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=5
-xload_buff ib_buff ib_buff vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=5
+ccomparator vcmc vss 21.2f
+
+* trim path at full scale
+vref_source vref_in vss {vexc}
+rref_line vref_in vref 100
+XCref vref vss cap_cmim w=36.5u l=36.5u m=1
+vplates plates_on vss {plates*vdd}
+xdac_coarse vdd vss vref vdd vdd vdd vdd vdd vss ladder_coarse r2r_dac
+xdac_fine vdd vss vref vdd vdd vdd vdd vdd vdd ladder_fine r2r_dac
+xbuffer_coarse vdd vss ladder_coarse vc vc ib_bufc dac_buffer
+xbuffer_fine vdd vss ladder_fine vf vf ib_buff dac_buffer
+xtrim vdd vss sp sn vc vf plates_on plates_on plates_on plates_on trim_bank
 
 * wire loads as in the channel
 XWsp sp vss cparasitic C=5f
 XWsn sn vss cparasitic C=5f
 XWoutp outp vss cparasitic C=5f
 XWoutn outn vss cparasitic C=5f
+XWvc vc vss cparasitic C=5f
+XWvf vf vss cparasitic C=5f
 .ends wenlock_amp_fixture

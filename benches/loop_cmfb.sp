@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vrst rst_n 0 {vdd}
 xfixture vdd vss rst_n sp sn outp outn vbp vcp vcn vbn vcm rst wenlock_amp_fixture
-xamp sp sn outp outn outp outn sensep sensen vdd vss vbp vcp vcn vbn vcm rst wenlock_charge_amp
+xamp sp sn outp outn outp outn sensep sensen tail tail vdd vss vbp vcp vcn vbn vcm vcm rst wenlock_charge_amp
 
 * Break the loop at the CMFB's sense inputs, with a common-mode test signal
 lbreakp outp sensep 1e9
@@ -16,14 +16,17 @@ vtest test 0 dc 0 ac 1
 .include benches/amp_fixture.spice
 .include netlist/wenlock_charge_amp.spice
 
-* Hold each summing node at its output for DC alone: this is the state just after the reset opens.
-* With the reset open for long, gate leakage drives the amplifier out of its window.
-lholdp outp sp 1e12
-lholdn outn sn 1e12
-.nodeset v(outp)=0.5 v(outn)=0.5 v(sp)=0.5 v(sn)=0.5
 .option itl1=1000 gminsteps=50 srcsteps=50
 
 .control
+op
+
+* Refuse an operating point that the servo does not hold
+let sum_error_mv = 1000 * ((v(sp) + v(sn)) / 2 - v(vcm))
+print sum_error_mv
+let held = abs(sum_error_mv) lt 20
+set held_stored = "$&held"
+
 ac dec 20 10 100meg
 let loop = -(v(outp) + v(outn)) / (v(sensep) + v(sensen))
 let magnitude = db(loop)
@@ -32,6 +35,10 @@ meas ac dc_gain_db find magnitude at=100
 meas ac unity_hz when magnitude=0
 meas ac phase_unity find phase when magnitude=0
 let pm_deg = 180 + phase_unity
+if $held_stored = 0
+  echo "operating point not held by the servo: pm_deg set to 0"
+  let pm_deg = 0
+end
 print dc_gain_db unity_hz pm_deg
 .endc
 .end

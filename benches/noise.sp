@@ -10,8 +10,8 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 vrst rst_n 0 {vdd}
-xfixture vdd vss rst_n sp sn outp outn vbp vcp vcn vbn vcm rst wenlock_amp_fixture
-xamp sp sn outp outn outp outn outp outn vdd vss vbp vcp vcn vbn vcm rst wenlock_charge_amp
+xfixture vdd vss rst_n sp sn outp outn vbp vcp vcn vbn vcm rst wenlock_amp_fixture plates=1
+xamp sp sn outp outn outp outn outp outn tail tail vdd vss vbp vcp vcn vbn vcm vcm rst wenlock_charge_amp
 
 * Test capacitance of 1 fF on each summing node, driven in antiphase, for the gain per aF
 vtest test 0 dc 0 ac 0.5
@@ -19,16 +19,20 @@ btest testn 0 v=-v(test)
 ctestp test sp 1f
 ctestn testn sn 1f
 
-* Hold each summing node at its output for DC alone: this is the state just after the reset opens.
-lholdp outp sp 1e12
-lholdn outn sn 1e12
-.nodeset v(outp)=0.5 v(outn)=0.5 v(sp)=0.5 v(sn)=0.5
 .option itl1=1000 gminsteps=50 srcsteps=50
 
 .include benches/amp_fixture.spice
 .include netlist/wenlock_charge_amp.spice
 
 .control
+op
+
+* Refuse an operating point that the servo does not hold
+let sum_error_mv = 1000 * ((v(sp) + v(sn)) / 2 - v(vcm))
+print sum_error_mv
+let held = abs(sum_error_mv) lt 20
+set held_stored = "$&held"
+
 * Gain: volts of outn - outp per aF of C+ - C- at the excitation amplitude
 ac lin 1 25k 25k
 let gain_v_af = vexc * mag(v(outn) - v(outp)) / 1000
@@ -43,13 +47,14 @@ let noise_af_rthz = onoise_spectrum / gain
 set noise_stored = "$&noise_af_rthz"
 
 
-* Decision noise: the output noise through the three-sample filter 2 - 2 cos(2 pi f T),
-* integrated over frequency, with the kT/C of the two released capacitors on each side
+* Decision noise: the output noise power through the two-sample transfer 2 - 2 cos(2 pi f T),
+* integrated over frequency, with the kT/C of the sampling capacitor on each side. The sampler's
+* gain and the comparator's own noise are left out.
 noise v(outn,outp) vtest dec 40 10 100meg
 setplot noise2
 let gain = $gain_stored
-let filter = (2 - 2 * cos(2 * pi * frequency * period_half))
-let weighted = (onoise_spectrum * filter) ^ 2
+let filter = 2 - 2 * cos(2 * pi * frequency * period_half)
+let weighted = onoise_spectrum ^ 2 * filter
 let points = length(frequency)
 let variance = 0
 let index = 1
@@ -57,10 +62,15 @@ while index lt points
   let variance = variance + 0.5 * (weighted[index] + weighted[index - 1]) * (frequency[index] - frequency[index - 1])
   let index = index + 1
 end
-let sampling = 4 * 1.380649e-23 * (273.15 + $temp) / sample_cap
-let decision_noise_af = sqrt(variance + sampling) / (2 * gain)
+let sampling = 2 * 1.380649e-23 * (273.15 + $temp) / sample_cap
+let decision_noise_af = sqrt(variance + sampling) / gain
 let gain_uv_af = gain * 1e6
 let noise_af_rthz = $noise_stored
+if $held_stored = 0
+  echo "operating point not held by the servo: noise figures set to 1"
+  let noise_af_rthz = 1
+  let decision_noise_af = 1
+end
 print gain_uv_af noise_af_rthz decision_noise_af
 .endc
 .end

@@ -66,3 +66,5 @@ C {ipin.sym} -400 -340 0 0 {name=p4 lab=outn}
 C {ipin.sym} -400 -320 0 0 {name=p5 lab=vcm}
 C {ipin.sym} -400 -300 0 0 {name=p6 lab=vbp}
 C {opin.sym} -400 -280 0 0 {name=p7 lab=cmc}
+T {MA1 to MB2: 4u/2u pairs in weak inversion, L = 2u against offset between the CMFB's and the servo's targets} 0 -330 0 0 0.2 0.2 {}
+T {wire loads: 2 fF on each internal net} 800 -80 0 0 0.2 0.2 {}
