@@ -26,23 +26,27 @@ vtarget vcms vcm {target_offset}
 .control
 run
 
-* Settled once the output common mode sits at vcm and the summing nodes at the outputs
+* Settled once the output common mode and the summing nodes stay within the band of their final values
 let output_cm = (v(outp) + v(outn)) / 2
 let sum_cm = (v(sp) + v(sn)) / 2
-let error_out = abs(output_cm - v(vcm))
-let error_sum = abs(sum_cm - output_cm)
+meas tran output_final avg output_cm from={stop_at-100u} to=stop_at
+meas tran sum_final avg sum_cm from={stop_at-100u} to=stop_at
+let error_out = abs(output_cm - output_final)
+let error_sum = abs(sum_cm - sum_final)
 let error = (error_out + error_sum + abs(error_out - error_sum)) / 2
 
-* Take the last entry into the band; a run that ends outside it has not settled
-meas tran final_error find error at=stop_at
+* Take the last entry into the band; a run whose last 200 us leave it has not settled
+meas tran late_error max error from={stop_at-200u} to=stop_at
 meas tran last_entry when error=band fall=last
 let settle_us = last_entry * 1e6
-if final_error > band
+if late_error > band
   let settle_us = stop_at * 1e6
 end
+
+* Summing nodes at 100 us against their settled level, and the servo's offset from the outputs
 meas tran sum_cm_100u find sum_cm at=100u
-meas tran vcm_100u find v(vcm) at=100u
-let sum_vcm_mv = 1000 * (sum_cm_100u - vcm_100u)
-print settle_us sum_vcm_mv final_error
+let sum_step_mv = 1000 * (sum_cm_100u - sum_final)
+let sum_out_mv = 1000 * (sum_final - output_final)
+print settle_us sum_step_mv sum_out_mv late_error
 .endc
 .end

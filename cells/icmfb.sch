@@ -87,8 +87,8 @@ T {tail about 10 nA, 1/24 of MNR} 460 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -500 0 1 {name=MPA2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -530 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 740 -500 0 0 {name=l24 lab=vdd}
-N 740 -470 740 -450 {lab=integ}
-N 740 -450 740 -430 {lab=integ}
+N 740 -470 740 -450 {lab=sink_gate}
+N 740 -450 740 -430 {lab=sink_gate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 -400 0 1 {name=MNM2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -370 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 740 -400 0 0 {name=l26 lab=vss}
@@ -105,50 +105,26 @@ N 860 -450 920 -450 {lab=dm}
 C {lab_pin.sym} 920 -370 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 920 -400 0 1 {name=l30 lab=vss}
 T {mirrors 1:1, long for matching} 960 -410 0 0 0.2 0.2 {}
-N 740 -450 800 -450 {lab=integ}
-N 800 -450 800 -350 {lab=integ}
+N 740 -450 800 -450 {lab=sink_gate}
+N 800 -450 800 -350 {lab=sink_gate}
 C {sg13g2_pr/cap_cpara.sym} 800 -520 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-N 800 -490 800 -450 {lab=integ}
+N 800 -490 800 -450 {lab=sink_gate}
 C {lab_pin.sym} 800 -550 0 1 {name=l31 lab=vss}
-T {wire loads: 2 fF on integ and rep, the high-impedance nets} 560 -700 0 0 0.2 0.2 {}
-T {zero and hold} 1000 -720 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -420 0 0 {name=RZA l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -500 2 0 {name=RZB l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pseudo-resistor for the zero: short pair, GOhm near zero bias} 1160 -430 0 0 0.2 0.2 {}
-N 1080 -470 1080 -460 {lab=zm}
-N 1080 -460 1080 -450 {lab=zm}
-N 1040 -420 1040 -460 {lab=zm}
-N 1040 -460 1080 -460 {lab=zm}
-N 1120 -500 1140 -500 {lab=zm}
-N 1140 -500 1140 -460 {lab=zm}
-N 1140 -460 1080 -460 {lab=zm}
-N 1080 -420 1110 -420 {lab=integ}
-N 1110 -420 1110 -380 {lab=integ}
-N 1110 -380 1080 -380 {lab=integ}
-N 1080 -390 1080 -380 {lab=integ}
-N 1080 -380 1080 -350 {lab=integ}
-N 880 -350 1080 -350 {lab=integ}
-N 1080 -500 1050 -500 {lab=hold}
-N 1050 -500 1050 -540 {lab=hold}
-N 1050 -540 1080 -540 {lab=hold}
-N 1080 -530 1080 -540 {lab=hold}
-N 1080 -540 1080 -570 {lab=hold}
-C {sg13g2_pr/cap_cmim.sym} 1080 -600 2 0 {name=CH model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
-C {lab_pin.sym} 1080 -630 0 1 {name=l32 lab=vdd}
-T {about 1 pF to vdd, so the sinks start off at power-up} 1120 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 880 -300 0 0 {name=CI model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-N 880 -330 880 -350 {lab=integ}
-N 800 -350 880 -350 {lab=integ}
+T {wire loads: 2 fF on sink_gate and rep, the high-impedance nets} 560 -700 0 0 0.2 0.2 {}
+N 880 -350 1080 -350 {lab=sink_gate}
+C {sg13g2_pr/cap_cmim.sym} 880 -300 0 0 {name=CI model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+N 880 -330 880 -350 {lab=sink_gate}
+N 800 -350 880 -350 {lab=sink_gate}
 C {lab_pin.sym} 880 -270 0 1 {name=l60 lab=vdd}
-T {150 fF: keeps the excitation's common-mode steps off the sink gates} 900 -290 0 0 0.2 0.2 {}
+T {0.5 pF to vdd: sets the amplifier's pole near 100 Hz, far above the loop's crossover, and keeps the sinks off at power-up} 900 -290 0 0 0.2 0.2 {}
 T {sinks} 1260 -720 0 0 0.3 0.3 {}
-N 1080 -350 1200 -350 {lab=integ}
-N 1200 -350 1200 -300 {lab=integ}
-N 1200 -300 1280 -300 {lab=integ}
-N 1200 -350 1200 -480 {lab=integ}
-N 1200 -480 1540 -480 {lab=integ}
-N 1540 -480 1540 -300 {lab=integ}
-N 1540 -300 1580 -300 {lab=integ}
+N 1080 -350 1200 -350 {lab=sink_gate}
+N 1200 -350 1200 -300 {lab=sink_gate}
+N 1200 -300 1280 -300 {lab=sink_gate}
+N 1200 -350 1200 -480 {lab=sink_gate}
+N 1200 -480 1540 -480 {lab=sink_gate}
+N 1540 -480 1540 -300 {lab=sink_gate}
+N 1540 -300 1580 -300 {lab=sink_gate}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -400 0 0 {name=MDP l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1320 -430 1320 -450 {lab=sp}
 N 1320 -400 1350 -400 {lab=sp}
@@ -214,7 +190,5 @@ C {lab_wire.sym} 260 -460 0 0 {name=l43 sig_type=std_logic lab=da}
 C {lab_wire.sym} 460 -460 0 0 {name=l44 sig_type=std_logic lab=db}
 C {lab_wire.sym} 420 -350 0 0 {name=l45 sig_type=std_logic lab=cs}
 C {lab_wire.sym} 420 -230 0 0 {name=l46 sig_type=std_logic lab=et}
-C {lab_wire.sym} 800 -450 0 0 {name=l47 sig_type=std_logic lab=integ}
+C {lab_wire.sym} 800 -450 0 0 {name=l47 sig_type=std_logic lab=sink_gate}
 C {lab_wire.sym} 860 -450 0 0 {name=l48 sig_type=std_logic lab=dm}
-C {lab_wire.sym} 1080 -460 0 0 {name=l49 sig_type=std_logic lab=zm}
-C {lab_wire.sym} 1050 -540 0 0 {name=l50 sig_type=std_logic lab=hold}
