@@ -2,8 +2,7 @@
 
 * Everything that loads the charge amplifier in the channel: bias from a 1 uA reference, the sensor
 * and bridge capacitors with their drives, the trim path (both ladders at code 31 with the half step,
-* their buffers and the trim bank) and the sampler. The sampler is its 250 fF series capacitors with
-* the comparator side held at vcmc, its state from R12 to R4 and its heaviest load. With running = 1
+* their buffers and the trim bank), and the sampler and comparator, held as from R12 to R4. With running = 1
 * the excitation runs at 25 kHz, and plates = 1 puts every trim plate on its buffer (the high phase).
 .subckt wenlock_amp_fixture vdd vss rst_n sp sn outp outn vbp vcp vcn vbn vcm rst
 + imbalance=0 vexc=0.5 running=0 plates=0
@@ -24,12 +23,10 @@ XCbn sn excb cap_cmim w=9.777u l=9.777u m=1
 
 * bias
 xbias vdd vss ibias rst_n vdd vcm vcmc rst ib_cmp ib_bufc ib_buff vbp vcp vcn vbn bias
-xload_cmp ib_cmp ib_cmp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 
-* sampler, held, and the comparator's input
-csample_p outp vcmc 250f
-csample_n outn vcmc 250f
-ccomparator vcmc vss 21.2f
+* sampler held at vcmc, its state from R12 to R4, and the comparator behind it
+xcds vss outp outn vcmc vdd fa fb cds
+xcmp vdd vss fa fb vss vdd ib_cmp cmp_out comparator
 
 * trim path at full scale
 vref_source vref_in vss {vexc}
