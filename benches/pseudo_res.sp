@@ -42,7 +42,12 @@ meas tran first_step find difference at=early
 meas tran second_step find difference at=late
 let first = first_step - $first_rest_stored
 let second = second_step - $second_rest_stored
-let tau_ms = 1000 * (late - early) / ln(first / second)
+* A decay under 1 % is below what 500 us resolve, so the figure is then a lower bound of 50 ms.
+let decay = ln(first / second)
+if decay < 0.01
+  let decay = 0.01
+end
+let tau_ms = 1000 * (late - early) / decay
 print first second tau_ms
 .endc
 .end
