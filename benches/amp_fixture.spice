@@ -24,9 +24,13 @@ XCbn sn excb cap_cmim w=9.777u l=9.777u m=1
 * bias
 xbias vdd vss ibias rst_n vdd vcm vcmc rst ib_cmp ib_bufc ib_buff vbp vcp vcn vbn bias
 
-* sampler held at vcmc, its state from R12 to R4, and the comparator behind it
+* sampler held at vcmc, its state from R12 to R4, and the comparator's input pair behind it
+* The comparator stands in as its input capacitance, because its latch keeps the operating point
+* of the small-signal benches from converging.
 xcds vss outp outn vcmc vdd fa fb cds
-xcmp vdd vss fa fb vss vdd ib_cmp cmp_out comparator
+ccmp_p fa vss 10.6f
+ccmp_n fb vss 10.6f
+xload_cmp ib_cmp ib_cmp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 
 * trim path at full scale
 vref_source vref_in vss {vexc}
