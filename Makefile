@@ -19,18 +19,22 @@ CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL       := rtl/trim_ctrl.sv
 COSIM     := $(BUILD)/cosim/trim_ctrl.so
+LAYOUT    := $(BUILD)/layout/comparator.gds
+MAGICRC   := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 BENCH     ?= calib
 CORNER    ?= tt
 
 need = $(if $(shell command -v $(1)),,$(error $(1) is not on PATH))
 
-.PHONY: all netlists cosim lint rtl-test measure-test calib sim signoff test crossings recalibration clean
+.PHONY: all netlists cosim layout lint rtl-test measure-test calib sim signoff test crossings recalibration clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
 cosim: $(COSIM)
+
+layout: $(LAYOUT)
 
 # Netlist one leaf cell
 # xschem exits 1 with no netlist where HOME has no .xschem, so it gets a home of its own.
@@ -54,6 +58,18 @@ $(COSIM): rtl/trim_ctrl_cosim.sv $(RTL)
 	cd $(BUILD)/cosim && ngspice vlnggen $(abspath rtl/trim_ctrl_cosim.sv) $(abspath $(RTL)) > vlnggen.log 2>&1
 	@test -s $(BUILD)/cosim/.so || { tail -20 $(BUILD)/cosim/vlnggen.log; echo "vlnggen built no library"; exit 1; }
 	mv $(BUILD)/cosim/.so $@
+
+# Draw the comparator in Magic
+# The folder is emptied first, so that no cell saved by an earlier run is read back.
+# The GDS is redrawn after the schematic changes too, because signoff treats a layout
+# older than its schematic netlist as missing.
+$(LAYOUT): layout/comparator.tcl $(BUILD)/netlist/comparator.spice
+	$(call need,magic)
+	@rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/comparator.tcl) \
+	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep '^==\|^layout failed' $(BUILD)/layout/magic.log
+	@test -s $@ || { echo "magic wrote no layout"; exit 1; }
 
 lint:
 	$(call need,verilator)
