@@ -26,7 +26,7 @@ CORNER    ?= tt
 
 need = $(if $(shell command -v $(1)),,$(error $(1) is not on PATH))
 
-.PHONY: all netlists cosim layout lint rtl-test measure-test calib sim signoff test crossings recalibration clean
+.PHONY: all netlists cosim layout layout-picture lint rtl-test measure-test calib sim signoff test crossings recalibration clean
 
 all: netlists cosim layout
 
@@ -70,6 +70,10 @@ $(LAYOUT): layout/comparator.tcl $(BUILD)/netlist/comparator.spice
 	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep '^==\|^layout failed' $(BUILD)/layout/magic.log
 	@test -s $@ || { echo "magic wrote no layout"; exit 1; }
+
+# Redraw the layout picture of the documents
+layout-picture: $(LAYOUT)
+	python3 scripts/render_layout.py $(LAYOUT) doc/comparator_layout.png
 
 lint:
 	$(call need,verilator)
