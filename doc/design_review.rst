@@ -15,8 +15,8 @@ The findings below come from reviews of the plan made before any circuit existed
    * - R1
      - At an imbalance of +20 % the untrimmed baseline relaxes through Rf between a low and a high sample 20 us apart. With Rf·Cf = 1 ms each decision reads 7.6 mV of drift (290 aF) and the search ends near -190 aF. A run that starts from an operating point hides it.
      - serious
-     - Three samples (low, high, low, 17.5 us apart) give 2·V_hi - V_lo1 - V_lo2, which cancels a linear drift. Rf·Cf is at least 1 ms at every corner.
-     - calib at ±20 % at every corner, started from the settled untrimmed square wave (rows trim, trim_tt). Row pseudo_res_tau prints Rf·Cf at every corner.
+     - First three samples (low, high, low, 17.5 us apart). After the first circuit this was replaced by the per-frame Cf reset of R12 and the two-sample sampler of R10. Rf·Cf is at least 1 ms at every corner.
+     - calib at ±20 % at every corner (rows trim, trim_tt), the recalibration target, and row pseudo_res_tau at every corner.
    * - R2
      - OTA white noise sampled at each decision was not budgeted. Unlimited, it adds 35 to 74 aF rms a decision. A transient is noiseless and cannot show it.
      - serious
@@ -65,12 +65,57 @@ The findings below come from reviews of the plan made before any circuit existed
    * - C3
      - Found in simulation of the corrected sampler: stray capacitance on its far and middle plates weights the three samples unequally, so about 31 % of a constant differential level on the outputs reaches the comparator. A baseline of -120 mV, which the second amplifier design left after its leakage settled, moved a calibration at +20 % to a residual of 600 aF.
      - serious
-     - Open. The first-cut amplifier keeps the baseline small during a calibration. Balanced weights are still to be designed.
-     - Row cds_baseline, on the pending list.
+     - Fixed by the two-sample sampler of R10, which replaced the three-sample one.
+     - Row cds_baseline at every corner.
 
-The fix of C1 changed the sampler of the plan. It was checked by its own benches (rows cds_gain, cds_sign and cds_baseline) and by the calibration runs; no separate review of the changed sampler has been made.
+The fix of C1 changed the sampler of the plan, and the second review below replaced it again.
+
+Second review, after the first circuit
+--------------------------------------
+
+The first circuit showed three faults that the plan had not foreseen: the input pair's gate leakage, the unequal weights of the three-sample sampler, and overlapping ladder switches. The plan was changed for them, and the changed plan was reviewed by one reviewer who had only the specification and the plan, working concrete cases by hand and with a short numerical model of the linear charge amplifier and the search. R12 to R14 come from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The input pair's gate leakage flows into summing nodes that only Rf holds. Rf cannot carry it, so the summing nodes creep up and the amplifier locks dead about 12 ms after the reset opens. An Rf that could carry it would be too low for Rf·Cf of 1 ms.
+     - serious
+     - The input common-mode servo icmfb senses the tail against a replica, and two current-limited, degenerated sinks take the common-mode part of the leakage from sp and sn. Rf carries only the differential part.
+     - Rows hold_sum_cm, hold_sum_dm, hold_out_cm and hold_out_dm (every corner, 8 seeds at tt), icmfb_phase_margin, pseudo_res_tau, startup and servo_offset at every corner.
+   * - R10
+     - The three-sample sampler weights its samples by their own stray capacitance, so about a fifth of a constant output level reaches the comparator. At fast_hot row trim read ±605 aF at ±20 %.
+     - serious
+     - Two-sample sampler with one series capacitor a side, so a constant level cancels exactly.
+     - Row cds_baseline at every corner, rows trim and trim_small.
+   * - R11
+     - The two switches of a ladder leg overlap at each code change and short vref to vss. Two of 24 mismatch calibrations stopped with a time step too small.
+     - serious
+     - Break-before-make drive of each leg from a cross-coupled NOR pair.
+     - Row trim_mismatch, all 24 calibrations.
+   * - R12
+     - With a two-sample sampler, a reset released in the high phase leaves the untrimmed step as a baseline that relaxes through Rf for the whole calibration, about 350 aF at Rf·Cf = 1 ms.
+     - serious
+     - The Cf reset also closes for one clock in every calibration frame (R12 to R13, plates at vss), never after done.
+     - Row trim_reset_high (reset released in the high phase at fast_hot), the controller's directed test (row ctrl_directed), and the recalibration target, recorded in the crossings record.
+   * - R13
+     - While a Cf reset is closed, the CMFB and the servo set the same node. An offset of a few mV between their targets winds up exponential sinks, which pull up to 0.4 pC from each summing node when the reset opens.
+     - serious
+     - The servo's error amplifier has its tail opened while any Cf reset is closed, so its output holds, and each sink is limited by a mirrored current.
+     - Rows startup_targets and startup_sum_cm: start-up over 8 seeds with the servo's target 10 mV either side of the CMFB's.
+   * - R14
+     - The noise budget counted its allowance per summing node although it is differential, and the decision noise counted one sample at 150 kHz instead of two at 250 kHz, so the typical residual sum reached 153 to 171 aF.
+     - moderate
+     - Budgets restated per node and for two samples.
+     - Rows noise and decision_noise: the .noise spectrum folded with the two-sample transfer, with kT/C of both sampling capacitors.
 
 Still open
 ----------
 
-The fixes of R2 and R8 are in the circuit, but their rows miss: the decision noise is 24 aF rms at the typical corner against 15 aF, and the start-up at fast_hot ends after 100 us because gate leakage pulls the summing nodes away from the outputs. The row of R1 measures a negative time constant for the same reason. C3 is open. The signoff pending list names each of these rows with its figure.
+The signoff pending list names every row that still misses, with its figure and the attempts made on it.
