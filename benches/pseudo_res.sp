@@ -42,9 +42,10 @@ meas tran first_step find difference at=early
 meas tran second_step find difference at=late
 let first = first_step - $first_rest_stored
 let second = second_step - $second_rest_stored
-* A decay under 1 % is below what 500 us resolve, so the figure is then a lower bound of 50 ms.
+* A change under 1 % either way is below what 500 us resolve, so the figure is then a lower bound
+* of 50 ms. A step that grows by more stays negative.
 let decay = ln(first / second)
-if decay < 0.01
+if abs(decay) < 0.01
   let decay = 0.01
 end
 let tau_ms = 1000 * (late - early) / decay
