@@ -7,7 +7,7 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vss vss 0 0
 vrst rst_source 0 pwl(0 0 20u 0 20.005u {vdd})
 rrst rst_source rst_n 100
-xamp sp sn outp outn outp outn outp outn vdd vss vbp vcp vcn vbn vcm rst wenlock_charge_amp
+xamp sp sn outp outn outp outn outp outn tail tail vdd vss vbp vcp vcn vbn vcm vcm rst wenlock_charge_amp
 
 * Bias from a 1 uA reference through its source impedance
 iref vdd ibias 1u

@@ -6,7 +6,7 @@ vss vss 0 0
 rrst vdd rst_n 1meg
 crst rst_n vss 30p
 xfixture vdd vss rst_n sp sn outp outn vbp vcp vcn vbn vcm rst wenlock_amp_fixture
-xamp sp sn outp outn fbp fbn outp outn vdd vss vbp vcp vcn vbn vcm rst wenlock_charge_amp
+xamp sp sn outp outn fbp fbn outp outn tail tail vdd vss vbp vcp vcn vbn vcm vcm rst wenlock_charge_amp
 
 * Break the loop at the output end of the feedback networks: DC through the inductors,
 * the test signal through the capacitors

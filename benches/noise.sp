@@ -13,7 +13,7 @@ vss vss 0 0
 rrst vdd rst_n 1meg
 crst rst_n vss 30p
 xfixture vdd vss rst_n sp sn outp outn vbp vcp vcn vbn vcm rst wenlock_amp_fixture plates=1
-xamp sp sn outp outn outp outn outp outn vdd vss vbp vcp vcn vbn vcm rst wenlock_charge_amp
+xamp sp sn outp outn outp outn outp outn tail tail vdd vss vbp vcp vcn vbn vcm vcm rst wenlock_charge_amp
 
 * Test capacitance of 1 fF on each summing node, driven in antiphase, for the gain per aF
 vtest test 0 dc 0 ac 0.5

@@ -12,7 +12,7 @@ vss vss 0 0
 vrst rst_source 0 pwl(0 0 20u 0 20.005u {vdd})
 rrst rst_source rst_n 100
 xfixture vdd vss rst_n sp sn outp outn vbp vcp vcn vbn vcm rst wenlock_amp_fixture
-xamp sp sn outp outn outp outn outp outn vdd vss vbp vcp vcn vbn vcm rst wenlock_charge_amp
+xamp sp sn outp outn outp outn outp outn tail tail vdd vss vbp vcp vcn vbn vcm vcm rst wenlock_charge_amp
 
 * Differential charge step of 0.25 fC a side, run against a run without it
 vstep step 0 pwl(0 0 {step_at} 0 {step_at+0.1u} {amplitude})

@@ -2,6 +2,7 @@
 
 .param band=10m
 .param stop_at=1m
+.param target_offset=0
 .csparam band={band}
 .csparam stop_at={stop_at}
 
@@ -10,8 +11,10 @@ vss vss 0 0
 vrst rst_source 0 pwl(0 0 20u 0 20.005u {vdd})
 rrst rst_source rst_n 100
 xfixture vdd vss rst_n sp sn outp outn vbp vcp vcn vbn vcm rst wenlock_amp_fixture
-xamp sp sn outp outn outp outn outp outn vdd vss vbp vcp vcn vbn vcm rst wenlock_charge_amp
+xamp sp sn outp outn outp outn outp outn tail tail vdd vss vbp vcp vcn vbn vcm vcms rst wenlock_charge_amp
 
+* The servo's target apart from the CMFB's, as mismatch between the two could place it
+vtarget vcms vcm {target_offset}
 
 .include benches/amp_fixture.spice
 .include netlist/wenlock_charge_amp.spice

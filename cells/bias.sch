@@ -66,28 +66,43 @@ C {lab_pin.sym} 580 -50 0 0 {name=l42 lab=vcn}
 C {lab_pin.sym} 620 -20 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 620 -50 0 1 {name=l44 lab=vss}
 T {sets load vds near 0.2 V} 670 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1000 -300 0 0 {name=R1 w=0.5u l=28u b=26 m=1 model=rhigh body=vss spiceprefix=X}
-C {lab_pin.sym} 1000 -330 0 0 {name=l45 lab=vdd}
-C {lab_pin.sym} 1000 -270 0 0 {name=l46 lab=vcm}
-T {27 units} 1040 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1000 -200 0 0 {name=R2 w=0.5u l=28u b=3 m=1 model=rhigh body=vss spiceprefix=X}
-C {lab_pin.sym} 1000 -230 0 0 {name=l47 lab=vcm}
-C {lab_pin.sym} 1000 -170 0 0 {name=l48 lab=cmref}
-T {4 units} 1040 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1000 -100 0 0 {name=R3 w=0.5u l=28u b=1 m=1 model=rhigh body=vss spiceprefix=X}
-C {lab_pin.sym} 1000 -130 0 0 {name=l49 lab=cmref}
-C {lab_pin.sym} 1000 -70 0 0 {name=l50 lab=vcp}
-T {2 units} 1040 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1000 0 0 0 {name=R4 w=0.5u l=28u b=0 m=1 model=rhigh body=vss spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l51 lab=vcp}
-C {lab_pin.sym} 1000 30 0 0 {name=l52 lab=vfloor}
-T {1 unit} 1040 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=MDV l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 120 0 1 {name=l53 lab=vfloor}
-C {lab_pin.sym} 980 150 0 0 {name=l54 lab=vfloor}
-C {lab_pin.sym} 1020 180 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 1020 150 0 1 {name=l56 lab=vss}
-T {divider floor tracks the nmos vth} 1070 140 0 0 0.2 0.2 {}
+T {vcm: vdd less a tail replica at its saturation edge, the input device's |vgs| and IR drops} 900 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MTV l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -430 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 980 -400 0 0 {name=l46 lab=vbp}
+C {lab_pin.sym} 1020 -400 0 1 {name=l47 lab=vdd}
+T {one tail unit, 0.25 uA; MSV takes 3/4 of it, so MTV sits at its saturation edge} 1080 -410 0 0 0.2 0.2 {}
+N 1020 -370 1020 -350 {lab=tv}
+N 1020 -350 1020 -330 {lab=tv}
+C {lab_wire.sym} 1020 -350 0 0 {name=l48 sig_type=std_logic lab=tv}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=M1V l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1020 -300 1060 -300 {lab=tv}
+N 1060 -300 1060 -350 {lab=tv}
+N 1060 -350 1020 -350 {lab=tv}
+N 980 -300 960 -300 {lab=dv}
+N 960 -300 960 -250 {lab=dv}
+N 960 -250 1020 -250 {lab=dv}
+N 1020 -270 1020 -250 {lab=dv}
+N 1020 -250 1020 -230 {lab=dv}
+C {lab_wire.sym} 960 -250 0 0 {name=l49 sig_type=std_logic lab=dv}
+T {input device at the pair's current density, well on its source} 1080 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1020 -200 0 0 {name=RA w=0.5u l=28u b=5 m=1 model=rhigh body=vss spiceprefix=X}
+T {6 units, about 0.12 V below the replica} 1060 -210 0 0 0.2 0.2 {}
+N 1020 -170 1020 -150 {lab=vcm}
+C {lab_pin.sym} 1020 -160 0 0 {name=l50 lab=vcm}
+C {sg13g2_pr/rhigh.sym} 1020 -120 0 0 {name=RB w=0.5u l=28u b=2 m=1 model=rhigh body=vss spiceprefix=X}
+T {3 units: vcmc reference 60 mV below vcm} 1060 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1020 -40 0 0 {name=RC w=0.5u l=28u b=6 m=1 model=rhigh body=vss spiceprefix=X}
+N 1020 -90 1020 -70 {lab=cmref}
+C {lab_pin.sym} 1020 -80 0 0 {name=l51 lab=cmref}
+T {7 units: vcp about 0.2 V below vcm, centres the input drain between tail and output} 1060 -50 0 0 0.2 0.2 {}
+N 1020 -10 1020 10 {lab=vcp}
+C {lab_pin.sym} 1020 0 0 0 {name=l52 lab=vcp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 40 0 0 {name=MSV l=8u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 40 0 0 {name=l53 lab=ibias}
+C {lab_pin.sym} 1020 70 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 1020 40 0 1 {name=l55 lab=vss}
+T {3/16 of the reference, 0.19 uA} 1060 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -300 0 0 {name=CVM model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -330 0 0 {name=l57 lab=vcm}
 C {lab_pin.sym} 1200 -270 0 0 {name=l58 lab=vss}
@@ -160,9 +175,6 @@ C {lab_pin.sym} 2620 30 0 0 {name=l106 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2680 0 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2680 -30 0 0 {name=l107 lab=rst}
 C {lab_pin.sym} 2680 30 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2740 0 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2740 -30 0 0 {name=l109 lab=vfloor}
-C {lab_pin.sym} 2740 30 0 0 {name=l110 lab=vss}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=ibias}
@@ -178,3 +190,12 @@ C {opin.sym} -400 -180 0 0 {name=p12 lab=vbp}
 C {opin.sym} -400 -160 0 0 {name=p13 lab=vcp}
 C {opin.sym} -400 -140 0 0 {name=p14 lab=vcn}
 C {opin.sym} -400 -120 0 0 {name=p15 lab=vbn}
+T {MS1: 1/4 of MR, 0.25 uA into MPB} 270 240 0 0 0.2 0.2 {}
+T {MPB: the PMOS unit, 4u/4u at 0.25 uA; every vbp mirror counts in these units} 270 -210 0 0 0.2 0.2 {}
+T {MPN: one unit into MNB for vbn} 470 -210 0 0 0.2 0.2 {}
+T {MPC: one unit into MNC for vcn} 670 -210 0 0 0.2 0.2 {}
+T {CVM, CVP: 0.5 pF each, hold vcm and vcp against the CMFB's and the cascodes' kicks} 1240 -330 0 0 0.2 0.2 {}
+T {MBT: two units, 0.5 uA for the vcmc follower} 1560 -310 0 0 0.2 0.2 {}
+T {MB1, MB2: follower pair, 4u/2u for a few mV of offset} 1440 -200 0 0 0.2 0.2 {}
+T {MB3, MB4: NMOS mirror of the follower, 2u/4u} 1440 40 0 0 0.2 0.2 {}
+T {wire loads: 2 fF on each bias net and internal node} 2200 -80 0 0 0.2 0.2 {}

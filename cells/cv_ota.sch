@@ -10,17 +10,17 @@ C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 220 -370 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 220 -400 0 1 {name=l4 lab=vdd}
 T {tail 4 uA, 16 units} 270 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=M1 l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=M1 l=1u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} -20 -250 0 0 {name=l6 lab=sp}
 C {lab_pin.sym} 20 -220 0 1 {name=l7 lab=xp}
-C {lab_pin.sym} 20 -250 0 1 {name=l8 lab=vdd}
-T {input pair, large area for 1/f} 70 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=M2 l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -250 0 1 {name=l8 lab=tail}
+T {input pair: two 16u fingers, well on the tail; W/L 32 in weak inversion trades flicker against gate leakage} 70 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=M2 l=1u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -280 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 380 -250 0 0 {name=l10 lab=sn}
 C {lab_pin.sym} 420 -220 0 1 {name=l11 lab=xn}
-C {lab_pin.sym} 420 -250 0 1 {name=l12 lab=vdd}
+C {lab_pin.sym} 420 -250 0 1 {name=l12 lab=tail}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M3 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l13 lab=xp}
 C {lab_pin.sym} -20 -100 0 0 {name=l14 lab=vcp}
@@ -103,3 +103,4 @@ C {ipin.sym} -400 -260 0 0 {name=p8 lab=vcp}
 C {ipin.sym} -400 -240 0 0 {name=p9 lab=vcn}
 C {ipin.sym} -400 -220 0 0 {name=p10 lab=vbn}
 C {ipin.sym} -400 -200 0 0 {name=p11 lab=cmc}
+C {opin.sym} -400 -180 0 0 {name=p12 lab=tail}

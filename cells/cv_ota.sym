@@ -44,5 +44,8 @@ T {vbn} 55 -66 0 1 0.2 0.2 {}
 B 5 77.5 -42.5 82.5 -37.5 {name=cmc dir=in}
 L 4 60 -40 80 -40 {}
 T {cmc} 55 -46 0 1 0.2 0.2 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=tail dir=out}
+L 4 60 -20 80 -20 {}
+T {tail} 55 -26 0 1 0.2 0.2 {}
 T {@symname} 0 -155 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 145 0 0 0.2 0.2 {hcenter=true}

@@ -9,7 +9,8 @@ XCbp sp excb cap_cmim w=9.777u l=9.777u m=1
 XCbn sn excb cap_cmim w=9.777u l=9.777u m=1
 
 * charge amplifier and its bias
-xamp sp sn outp outn outp outn outp outn vdd vss vbp vcp vcn vbn vcm rst wenlock_charge_amp
+xamp sp sn outp outn outp outn outp outn amp_tail amp_tail vdd vss vbp vcp vcn vbn vcm vcm rst
++ wenlock_charge_amp
 xbias vdd vss ibias amp_rst_n cmp_en_drive vcm vcmc rst ib_cmp ib_bufc ib_buff vbp vcp vcn vbn bias
 
 * Cf reset: power-on reset or the controller's per-frame reset (amp_rst_n = rst_n and not amp_rst)

@@ -1,12 +1,16 @@
 * Wenlock charge amplifier
 
-* fbp and fbn are the output ends of the feedback networks, senp and senn the CMFB's sense inputs.
-* The channel ties all four to outp and outn; the loop benches break them apart.
-.subckt wenlock_charge_amp sp sn outp outn fbp fbn senp senn vdd vss vbp vcp vcn vbn vcm rst
+* fbp and fbn are the output ends of the feedback networks, senp and senn the CMFB's sense inputs,
+* tail the OTA's tail node and sense the servo's input from it, vcms the servo's target. The channel
+* ties fbp, fbn, senp and senn to the outputs, sense to tail and vcms to vcm; the benches break them apart.
+.subckt wenlock_charge_amp sp sn outp outn fbp fbn senp senn tail sense vdd vss vbp vcp vcn vbn vcm vcms rst
 
 * amplifier and common-mode loop
-xota vdd vss sp sn outp outn vbp vcp vcn vbn cmc cv_ota
+xota vdd vss sp sn outp outn vbp vcp vcn vbn cmc tail cv_ota
 xcmfb vdd vss senp senn vcm vbp cmc cmfb
+
+* input common-mode servo, sinking the input pair's gate leakage
+xservo vdd vss sp sn sense vcms vbp rst vcp icmfb
 
 * feedback capacitors, top plate on the summing node
 XCfp sp fbp cap_cmim w=3.51u l=3.51u m=1

@@ -1,0 +1,48 @@
+* Input common-mode servo loop gain
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* Power-on reset through an RC, open at the operating point
+rrst vdd rst_n 1meg
+crst rst_n vss 30p
+xfixture vdd vss rst_n sp sn outp outn vbp vcp vcn vbn vcm rst wenlock_amp_fixture
+xamp sp sn outp outn outp outn outp outn tail sense vdd vss vbp vcp vcn vbn vcm vcm rst
++ wenlock_charge_amp
+
+* Break the loop at the servo's sense input: DC through the inductor, the test signal through the capacitor
+lbreak tail sense 1e9
+cinject test sense 1
+vtest test 0 dc 0 ac 1
+
+.include benches/amp_fixture.spice
+.include netlist/wenlock_charge_amp.spice
+
+.control
+* Power up the closed loop and load the deck with its node voltages, because .op alone
+* settles where the servo's sinks are off and the summing nodes sit far below vcm.
+shell python3 $ROOT/benches/live_op.py run.sp --close lbreak --remove cinject
+source live.sp
+op
+
+* Refuse an operating point that the servo does not hold
+let sum_error_mv = 1000 * ((v(sp) + v(sn)) / 2 - (v(outp) + v(outn)) / 2)
+print sum_error_mv
+let held = abs(sum_error_mv) lt 30
+set held_stored = "$&held"
+
+ac dec 20 0.01 10meg
+let loop = -v(tail) / v(sense)
+let magnitude = db(loop)
+let phase = 180 * cph(loop) / pi
+meas ac dc_gain_db find magnitude at=0.1
+meas ac unity_hz when magnitude=0
+meas ac phase_unity find phase when magnitude=0
+let pm_deg = 180 + phase_unity
+if $held_stored = 0
+  echo "operating point not held by the servo: pm_deg set to 0"
+  let pm_deg = 0
+end
+print dc_gain_db unity_hz pm_deg
+.endc
+.end
