@@ -52,7 +52,7 @@ N 260 -500 260 -560 {lab=da}
 N 260 -560 780 -560 {lab=da}
 N 780 -560 780 -500 {lab=da}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=MEA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -400 0 0 {name=l12 lab=rep}
+C {lab_pin.sym} 280 -400 0 0 {name=l12 lab=tail}
 C {lab_pin.sym} 320 -400 0 1 {name=l13 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=MPB l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -530 0 1 {name=l14 lab=vdd}
@@ -66,7 +66,7 @@ N 460 -500 460 -580 {lab=db}
 N 460 -580 880 -580 {lab=db}
 N 880 -580 880 -500 {lab=db}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -400 0 0 {name=MEB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 -400 0 0 {name=l16 lab=tail}
+C {lab_pin.sym} 480 -400 0 0 {name=l16 lab=rep}
 C {lab_pin.sym} 520 -400 0 1 {name=l17 lab=vss}
 T {pair and mirrors at about 5 nA a side} 560 -660 0 0 0.2 0.2 {}
 N 320 -370 320 -350 {lab=cs}
@@ -112,12 +112,30 @@ N 800 -490 800 -450 {lab=sink_gate}
 C {lab_pin.sym} 800 -550 0 1 {name=l31 lab=vss}
 T {wire loads: 2 fF on sink_gate and rep, the high-impedance nets} 560 -700 0 0 0.2 0.2 {}
 N 880 -350 1080 -350 {lab=sink_gate}
-C {sg13g2_pr/cap_cmim.sym} 880 -300 0 0 {name=CI model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-N 880 -330 880 -350 {lab=sink_gate}
 N 800 -350 880 -350 {lab=sink_gate}
-C {lab_pin.sym} 880 -270 0 1 {name=l60 lab=vdd}
-T {0.5 pF to vdd: sets the amplifier's pole near 100 Hz, far above the loop's crossover, and keeps the sinks off at power-up} 900 -290 0 0 0.2 0.2 {}
 T {sinks} 1260 -720 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -250 0 0 {name=MCL l=8u w=0.3u ng=1 m=25 model=sg13_lv_nmos spiceprefix=X}
+N 1120 -350 1120 -280 {lab=sink_gate}
+N 1080 -250 1060 -250 {lab=sink_gate}
+N 1060 -250 1060 -350 {lab=sink_gate}
+N 1120 -220 1120 -200 {lab=vcp}
+C {lab_pin.sym} 1120 -200 0 1 {name=l61 lab=vcp}
+C {lab_pin.sym} 1120 -250 0 1 {name=l62 lab=vss}
+T {clamp: the sinks mirror it at 1/25, so they never pass more than 1/25 of the amplifier's 10 nA tail} 900 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -300 0 0 {name=MSP l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1320 -330 1320 -450 {lab=sp}
+C {lab_pin.sym} 1320 -450 0 1 {name=l33 lab=sp}
+N 1320 -270 1320 -230 {lab=vcp}
+C {lab_pin.sym} 1320 -230 0 1 {name=l35 lab=vcp}
+C {lab_pin.sym} 1320 -300 0 1 {name=l36 lab=vss}
+T {NMOS sink, drain on the summing node, so its current does not follow the node. Its source sits on vcp, about 0.2 V under vcm, which keeps it off with the gate at vss at every corner and leaves it 0.2 V of drain} 1380 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -300 0 0 {name=MSN l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1620 -330 1620 -450 {lab=sn}
+C {lab_pin.sym} 1620 -450 0 1 {name=l38 lab=sn}
+N 1620 -270 1620 -230 {lab=vcp}
+C {lab_pin.sym} 1620 -230 0 1 {name=l40 lab=vcp}
+C {lab_pin.sym} 1620 -300 0 1 {name=l41 lab=vss}
+T {sn side matches the sp side} 1680 -210 0 0 0.2 0.2 {}
 N 1080 -350 1200 -350 {lab=sink_gate}
 N 1200 -350 1200 -300 {lab=sink_gate}
 N 1200 -300 1280 -300 {lab=sink_gate}
@@ -125,58 +143,6 @@ N 1200 -350 1200 -480 {lab=sink_gate}
 N 1200 -480 1540 -480 {lab=sink_gate}
 N 1540 -480 1540 -300 {lab=sink_gate}
 N 1540 -300 1580 -300 {lab=sink_gate}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -400 0 0 {name=MDP l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1320 -430 1320 -450 {lab=sp}
-N 1320 -400 1350 -400 {lab=sp}
-N 1350 -400 1350 -450 {lab=sp}
-N 1350 -450 1320 -450 {lab=sp}
-C {lab_pin.sym} 1320 -450 0 0 {name=l33 lab=sp}
-N 1280 -400 1260 -400 {lab=sp1}
-N 1260 -400 1260 -350 {lab=sp1}
-N 1260 -350 1320 -350 {lab=sp1}
-N 1320 -370 1320 -350 {lab=sp1}
-N 1320 -350 1320 -340 {lab=sp1}
-N 1320 -340 1320 -330 {lab=sp1}
-C {lab_wire.sym} 1260 -350 0 0 {name=l51 sig_type=std_logic lab=sp1}
-T {diode, well on sp: degenerates the sink and halves its shot noise} 1380 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=MSP l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1320 -300 1350 -300 {lab=sp1}
-N 1350 -300 1350 -340 {lab=sp1}
-N 1350 -340 1320 -340 {lab=sp1}
-T {PMOS sink: off with its gate at vdd at every corner, 2 pA at slow_cold with the gate near 0.3 V} 1380 -530 0 0 0.2 0.2 {}
-N 1320 -270 1320 -250 {lab=spl}
-N 1320 -250 1320 -230 {lab=spl}
-C {lab_wire.sym} 1320 -250 0 0 {name=l53 sig_type=std_logic lab=spl}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -200 0 0 {name=MLP l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 -200 0 0 {name=l35 lab=dr}
-C {lab_pin.sym} 1320 -170 0 1 {name=l36 lab=vss}
-C {lab_pin.sym} 1320 -200 0 1 {name=l37 lab=vss}
-T {limit, mirrored from MNR: 0.6 to 0.7 nA} 1380 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=MDN l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1620 -430 1620 -450 {lab=sn}
-N 1620 -400 1650 -400 {lab=sn}
-N 1650 -400 1650 -450 {lab=sn}
-N 1650 -450 1620 -450 {lab=sn}
-C {lab_pin.sym} 1620 -450 0 0 {name=l38 lab=sn}
-N 1580 -400 1560 -400 {lab=sn1}
-N 1560 -400 1560 -350 {lab=sn1}
-N 1560 -350 1620 -350 {lab=sn1}
-N 1620 -370 1620 -350 {lab=sn1}
-N 1620 -350 1620 -340 {lab=sn1}
-N 1620 -340 1620 -330 {lab=sn1}
-C {lab_wire.sym} 1560 -350 0 0 {name=l54 sig_type=std_logic lab=sn1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MSN l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1620 -300 1650 -300 {lab=sn1}
-N 1650 -300 1650 -340 {lab=sn1}
-N 1650 -340 1620 -340 {lab=sn1}
-N 1620 -270 1620 -250 {lab=snl}
-N 1620 -250 1620 -230 {lab=snl}
-C {lab_wire.sym} 1620 -250 0 0 {name=l56 sig_type=std_logic lab=snl}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=MLN l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -200 0 0 {name=l40 lab=dr}
-C {lab_pin.sym} 1620 -170 0 1 {name=l41 lab=vss}
-C {lab_pin.sym} 1620 -200 0 1 {name=l42 lab=vss}
-T {sn side matches the sp side} 1680 -210 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -700 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -680 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -660 0 0 {name=p3 lab=sp}
