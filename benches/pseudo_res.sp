@@ -23,7 +23,7 @@ cstepn stepn sn 1f
 .include benches/amp_fixture.spice
 .include netlist/wenlock_charge_amp.spice
 
-.option method=gear abstol=1e-15
+.option method=gear abstol=1e-14
 .tran 0.5u {late} uic
 
 .control
