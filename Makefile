@@ -125,7 +125,7 @@ recalibration: all
 # Sign-off, every check of every configuration
 signoff: all
 	$(call need,signoff)
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # What CI runs
 test: all rtl-test measure-test
