@@ -42,9 +42,9 @@ meas ac unity_hz when magnitude=0
 meas ac phase_unity find phase when magnitude=0
 let pm_deg = 180 + phase_unity
 if $held_stored = 0
-  echo "operating point not held by the servo: pm_deg set to 0"
-  let pm_deg = 0
+  echo "operating point not held by the servo: no phase margin is printed"
+else
+  print dc_gain_db unity_hz pm_deg
 end
-print dc_gain_db unity_hz pm_deg
 .endc
 .end

@@ -71,10 +71,9 @@ let decision_noise_af = sqrt(variance + sampling) / gain
 let gain_uv_af = gain * 1e6
 let noise_af_rthz = $noise_stored
 if $held_stored = 0
-  echo "operating point not held by the servo: noise figures set to 1"
-  let noise_af_rthz = 1
-  let decision_noise_af = 1
+  echo "operating point not held by the servo: no noise figure is printed"
+else
+  print gain_uv_af noise_af_rthz decision_noise_af
 end
-print gain_uv_af noise_af_rthz decision_noise_af
 .endc
 .end
