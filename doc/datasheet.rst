@@ -65,7 +65,7 @@ Pins
    * - outp, outn
      - out
      - analog
-     - charge-amplifier outputs, about vdd/2 plus thresholds at rest
+     - charge-amplifier outputs, at vcm at rest
    * - cmp
      - out
      - logic
@@ -80,7 +80,283 @@ Characteristics
 
 Every figure below is from the schematic with estimated wire loads unless its last column says extracted, at the corners tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, wcs passives) and fast_hot (ff, 1.32 V, 70 °C, bcs passives). Where a row has mismatch seeds, the range covers them. The noise figures are estimates from .noise, because transient runs are noiseless.
 
-.. results: written by scripts/results.py
+.. results: written by scripts/results.py from the spec/values.csv of the .ci/run on a fresh clone of commit 3d4380a with an empty HOME on 2026-12-21 (49 min 40 s on 8 cores). Its verdict was SIGNOFF FAIL for wenlock, because that commit's pending list still held the first cut's rows, and SIGNOFF OPEN for comparator. The next commit brought the pending list up to date and made the small-signal benches print no figure where they refuse an operating point
+
+Figures of the .ci/run on a fresh clone of commit 3d4380a with an empty HOME on 2026-12-21 (49 min 40 s on 8 cores). Its verdict was SIGNOFF FAIL for wenlock, because that commit's pending list still held the first cut's rows, and SIGNOFF OPEN for comparator. The next commit brought the pending list up to date and made the small-signal benches print no figure where they refuse an operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+     - From
+   * - residual offset after calibration, referred to the sensor (trim_tt)
+     - -81.12 to 77.59
+     - 
+     - 
+     - aF
+     - schematic
+   * - modulation periods from enable to done (trim_time_tt)
+     - 11.84
+     - 
+     - 
+     - periods
+     - schematic
+   * - residual offset after calibration, referred to the sensor (trim)
+     - -81.12 to 77.59
+     - -40.27 to 30.99
+     - -31.26 to 34.10
+     - aF
+     - schematic
+   * - modulation periods from enable to done (trim_time)
+     - 11.84
+     - 11.84
+     - 11.84
+     - periods
+     - schematic
+   * - worst residual offset over fixed mismatch seeds, with the extracted comparator (trim_mismatch)
+     - -400.7 to 244.7
+     - 
+     - 
+     - aF
+     - schematic
+   * - input offset sigma of the extracted comparator (comparator_offset)
+     - 
+     - 
+     - 
+     - mV
+     - schematic
+   * - C/V gain after trim (cv_gain)
+     - 25.81
+     - 23.57
+     - 28.33
+     - uV/aF
+     - schematic
+   * - charge-amplifier loop, loaded by the comparator and trim network (cv_phase_margin)
+     - 
+     - 
+     - 
+     - degrees
+     - no figure
+   * - common-mode feedback loop of the charge amplifier (cmfb_phase_margin)
+     - 
+     - 
+     - 
+     - degrees
+     - no figure
+   * - DAC buffer in unity gain, driving its trim plates (buffer_phase_margin)
+     - 86.39
+     - 107.4
+     - 67.30
+     - degrees
+     - schematic
+   * - power-on settling of the summing nodes and output common mode, from a supply ramp with rst_n low for 20 us (startup)
+     - 70.30
+     - 13.27
+     - 212.2
+     - us
+     - schematic
+   * - input-referred noise at 25 kHz, estimated from .noise (noise)
+     - 
+     - 
+     - 
+     - aF/rtHz
+     - no figure
+   * - power after calibration (power)
+     - 13.76 to 14.59
+     - 
+     - 
+     - uW
+     - schematic
+   * - supply current after calibration (supply_current)
+     - 12.70 to 14.36
+     - 
+     - 
+     - uA
+     - schematic
+   * - residual offset of the real-number model against the transistors (model_agreement)
+     - 
+     - 
+     - 
+     - aF
+     - no figure
+   * - self-checking controller bench around the model (logic_bench)
+     - 
+     - 
+     - 
+     - failures
+     - no figure
+   * - controller outputs unknown after reset, in Icarus (logic_reset)
+     - 
+     - 
+     - 
+     - outputs
+     - no figure
+   * - routing and DRC violations of the controller's stock OpenROAD flow (flow_route)
+     - 
+     - 
+     - 
+     - violations
+     - no figure
+   * - worst setup slack at the slow and fast corners with a 5% derate (flow_setup)
+     - 
+     - 
+     - 
+     - ns
+     - no figure
+   * - worst hold slack at the slow and fast corners with a 5% derate (flow_hold)
+     - 
+     - 
+     - 
+     - ns
+     - no figure
+   * - two-sample gain C/(C + Cp) of the sampler, (fa - fb) over V_hi - V_lo of outn - outp; above 1 the measurement is wrong (cds_gain)
+     - 0.9227
+     - 0.9302
+     - 0.9126
+     - 
+     - schematic
+   * - wrong decisions of sampler and comparator at steps of +-0.1 V and +-0.76 V, and at +0.1 V right after -0.76 V (cds_sign)
+     - 0
+     - 0
+     - 0
+     - decisions
+     - schematic
+   * - share of a constant differential level on the outputs that reaches the comparator, between two frames with the same drift; 4 % of 100 mV is one fine step (cds_baseline)
+     - 5.6e-16
+     - 5.6e-16
+     - 5e-07
+     - 
+     - schematic
+   * - feedback time constant Rf Cf after reset, from the relaxation of a charge step (pseudo_res_tau)
+     - 50.00
+     - 50.00
+     - 1.443
+     - ms
+     - schematic
+   * - rms noise of one two-sample decision, estimated from .noise with kT/C of both sampling capacitors, referred to the sensor (decision_noise)
+     - 
+     - 
+     - 
+     - aF
+     - no figure
+   * - residual at small imbalances and just above a coarse threshold (trim_small)
+     - 
+     - 
+     - 
+     - aF
+     - no figure
+   * - residual with the power-on reset released in the high excitation phase (trim_reset_high)
+     - 
+     - 
+     - -31.29 to 31.44
+     - aF
+     - schematic
+   * - DAC buffer output less its ladder voltage at the lowest codes in use and at full scale, coarse (fine = 0) and fine range with its half step (fine = 1) (buffer_error)
+     - 0.0446 to 0.1703
+     - 0.0799 to 0.1476
+     - -0.1284 to 0.1742
+     - mV
+     - schematic
+   * - fine DAC buffer output less its ladder voltage at the half step alone, 7.8 mV, the lowest level that a fine plate carries (buffer_error_half)
+     - 0.2219
+     - 0.1777
+     - 0.2648
+     - mV
+     - schematic
+   * - DAC buffer output at code 0, both ranges (buffer_floor)
+     - 0.2219 to 0.6159
+     - 0.1777 to 0.6240
+     - 0.2648 to 0.8202
+     - mV
+     - schematic
+   * - least drain-source voltage above saturation over the buffer's devices at full scale, both ranges (buffer_headroom)
+     - -23.11 to -23.10
+     - -13.19 to -13.18
+     - -36.46 to -36.43
+     - mV
+     - schematic
+   * - DAC buffer in unity gain at the lowest coarse code, each range with its own plate (buffer_phase_margin_low)
+     - 86.25 to 86.33
+     - 92.17 to 95.94
+     - 79.52 to 82.19
+     - degrees
+     - schematic
+   * - fine DAC buffer in unity gain at full scale, driving its own C2 plate (buffer_phase_margin_fine)
+     - 88.21
+     - 109.5
+     - 69.02
+     - degrees
+     - schematic
+   * - follower that sets the sampler's reference vcmc, loaded by the sampler with its reset closed (vcmc_phase_margin)
+     - 
+     - 
+     - 
+     - degrees
+     - no figure
+   * - drift of the summing nodes' common mode from 1 ms to 50 ms after the reset opens, excitation running; 3 mV moves the input pair's gate leakage by under 4 % (hold_sum_cm)
+     - -0.8033 to 0.0318
+     - 
+     - 
+     - mV
+     - schematic
+   * - drift of the summing nodes' difference from 1 ms to 50 ms after the reset opens (hold_sum_dm)
+     - -2.426 to 1.666
+     - 
+     - 
+     - mV
+     - schematic
+   * - drift of the outputs' common mode from 1 ms to 50 ms after the reset opens (hold_out_cm)
+     - -150.2 to 15.13
+     - 
+     - 
+     - mV
+     - schematic
+   * - drift of outn - outp from 1 ms to 50 ms after the reset opens; 5 mV is 2.5 % of the 0.2 V swing a side and the differential leakage that Rf carries (hold_out_dm)
+     - -671.2 to 688.0
+     - 
+     - 
+     - mV
+     - schematic
+   * - input common-mode servo loop, operating point from a power-up through the reset (icmfb_phase_margin)
+     - 
+     - 
+     - 
+     - degrees
+     - no figure
+   * - power-on settling with the servo's target 10 mV either side of the CMFB's, and with mismatch (startup_targets)
+     - 13.50 to 613.6
+     - 
+     - 
+     - us
+     - schematic
+   * - summing nodes' common mode 100 us after power-on less its settled level, servo target at vcm and 10 mV either side; the sinks must not pull charge from the summing nodes when the reset opens (startup_sum_cm)
+     - -25.25 to 1.650
+     - 
+     - 
+     - mV
+     - schematic
+   * - settled summing-node common mode less the output common mode; 30 mV puts 7.5 mV across each of the four Rf stages, which lowers Rf by under 3 % (servo_offset)
+     - 11.70
+     - -1.524
+     - 35.95
+     - mV
+     - schematic
+   * - controller's directed test: search, enable at every phase, every event at its own edge, Cf reset only during calibration, enable dropped twice, reset mid-search, mod stopped while arming and running, half-step rules (ctrl_directed)
+     - 0
+     - 
+     - 
+     - failures
+     - configured
+   * - input offset sigma of the extracted comparator (comparator_offset_extracted)
+     - 
+     - 
+     - 
+     - mV
+     - no figure
 
 .. end of results
 
@@ -89,7 +365,7 @@ Calibration
 
 .. image:: calibration.png
 
-The upper trace is outn - outp during a calibration at +20 % imbalance at the typical corner. The lower trace is the step of each frame, which the search drives towards zero. done rises at the dashed line, and 1 g is applied about 130 us later. The plot is written by scripts/plot_calibration.py from a calibration run's calib.txt.
+The upper trace is outn - outp during a calibration at +20 % imbalance at the typical corner, in which the Cf reset returns the outputs to their reset level in every frame. The lower trace is the step of each frame, which the search drives towards zero. done rises at the dashed line, and 1 g is applied 660 us after en. The plot is written by scripts/plot_calibration.py from the calib.txt of that calibration in the run named under Characteristics.
 
 Limitations
 -----------

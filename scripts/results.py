@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import json
 import math
 import pathlib
 import sys
@@ -50,6 +51,8 @@ def read_values(path):
 def figure(number):
     if number == 0:
         return "0"
+    if abs(number) < 1e-3:
+        return f"{number:.2g}"
     digits = max(0, 3 - int(math.floor(math.log10(abs(number)))))
     return f"{number:.{min(digits, 4)}f}"
 
@@ -74,6 +77,8 @@ def statistic(row, samples):
     kind = row.get("statistic")
     if not kind:
         return None
+    if len(samples) == 1 and "sample" in samples[0][1]:
+        return numbers[0]
     mean = sum(numbers) / len(numbers)
     sigma = math.sqrt(sum((number - mean) ** 2 for number in numbers) / max(len(numbers) - 1, 1))
     if kind == "sigma":
@@ -87,24 +92,40 @@ def statistic(row, samples):
     raise SystemExit(f"row {row['name']}: statistic {kind} is not known here")
 
 
+def report_texts(values_path):
+    """Each spec item's text from the run's report.json, which also names rows that gave no value."""
+    path = values_path.parent.parent / "report.json"
+    if not path.exists():
+        return {}
+    with open(path) as handle:
+        report = json.load(handle)
+    spec = report.get("checks", {}).get("spec", {})
+    return {item["name"]: item["text"] for item in spec.get("items", [])}
+
+
 def table(configs, values_dir, pending):
     lines = ["| Row | Limit | Result | From | Status |", "|---|---|---|---|---|"]
     for config in configs:
         name, rows = load_config(config)
         values_path = pathlib.Path(values_dir.format(name=name))
         values = read_values(values_path) if values_path.exists() else {}
+        texts = report_texts(values_path)
         for row in rows:
             key = f"{name}:spec:{row['name']}"
             samples = values.get(row["name"], [])
             listed = key in pending
             if not samples:
-                result, source, state = "no figure in this run", "", "not measured"
+                text = texts.get(row["name"], "no figure in this run").split("; see ")[0]
+                result, source, state = text.replace("|", "/"), "", "not measured"
             else:
                 sources = sorted({netlist for *_, netlist in samples})
                 source = ", ".join(sources)
                 summary = statistic(row, samples)
                 if summary is not None:
-                    result = f"{row['statistic']} {figure(summary)} over {len(samples)} runs"
+                    if len(samples) == 1:
+                        result = f"{figure(summary)} ({samples[0][1]})"
+                    else:
+                        result = f"{row['statistic']} {figure(summary)} over {len(samples)} runs"
                     state = "met" if within(row, summary) else "missed"
                 else:
                     low = min(samples)
