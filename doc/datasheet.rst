@@ -80,9 +80,9 @@ Characteristics
 
 Every figure below is from the schematic with estimated wire loads unless its last column says extracted, at the corners tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, wcs passives) and fast_hot (ff, 1.32 V, 70 °C, bcs passives). Where a row has mismatch seeds, the range covers them. The noise figures are estimates from .noise, because transient runs are noiseless.
 
-.. results: written by scripts/results.py from the spec/values.csv of the .ci/run on a fresh clone of commit 3d4380a with an empty HOME on 2026-12-21 (49 min 40 s on 8 cores). Its verdict was SIGNOFF FAIL for wenlock, because that commit's pending list still held the first cut's rows, and SIGNOFF OPEN for comparator. The next commit brought the pending list up to date and made the small-signal benches print no figure where they refuse an operating point
+.. results: written by scripts/results.py from the spec/values.csv of the .ci/run on a fresh clone of commit ebec1ff with an empty HOME on 2026-12-21, 49 min 21 s on 8 cores, which ended SIGNOFF OPEN for both configurations
 
-Figures of the .ci/run on a fresh clone of commit 3d4380a with an empty HOME on 2026-12-21 (49 min 40 s on 8 cores). Its verdict was SIGNOFF FAIL for wenlock, because that commit's pending list still held the first cut's rows, and SIGNOFF OPEN for comparator. The next commit brought the pending list up to date and made the small-signal benches print no figure where they refuse an operating point.
+Figures of the .ci/run on a fresh clone of commit ebec1ff with an empty HOME on 2026-12-21, 49 min 21 s on 8 cores, which ended SIGNOFF OPEN for both configurations.
 
 .. list-table::
    :header-rows: 1

@@ -18,7 +18,7 @@ Wenlock-trim is a self-calibrating readout channel for a capacitive MEMS acceler
 The project's sign-off is the `signoff` command, installed on the machine and not part of this repository. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI prints. Every figure below comes from the schematic unless its From column says extracted. Transient runs are noiseless, so the noise figures are estimates from `.noise`. The table is written by `scripts/results.py` from the run's spec/values.csv.
 
 <!-- results: written by scripts/results.py from the run's spec/values.csv -->
-Figures of the .ci/run on a fresh clone of commit 3d4380a with an empty HOME on 2026-12-21 (49 min 40 s on 8 cores). Its verdict was SIGNOFF FAIL for wenlock, because that commit's pending list still held the first cut's rows, and SIGNOFF OPEN for comparator. The next commit brought the pending list up to date and made the small-signal benches print no figure where they refuse an operating point.
+Figures of the .ci/run on a fresh clone of commit ebec1ff with an empty HOME on 2026-12-21, 49 min 21 s on 8 cores, which ended SIGNOFF OPEN for both configurations.
 
 | Row | Limit | Result | From | Status |
 |---|---|---|---|---|
@@ -30,7 +30,7 @@ Figures of the .ci/run on a fresh clone of commit 3d4380a with an empty HOME on 
 | wenlock: comparator_offset, input offset sigma of the extracted comparator | ≤ 3 mV | 2.447 (tt, sigma of 30 samples) | schematic | met |
 | wenlock: cv_gain, C/V gain after trim | 20 to 32 uV/aF | 23.57 to 28.33 (3 runs), worst 28.33 at fast_hot | schematic | met |
 | wenlock: cv_phase_margin, charge-amplifier loop, loaded by the comparator and trim network | ≥ 60 degrees | 2 of 3 runs gave no value: at slow_cold, ngspice: Simulation interrupted due to error!, ERROR: fatal error in ngspice, exit(1) |  | not measured, pending |
-| wenlock: cmfb_phase_margin, common-mode feedback loop of the charge amplifier | ≥ 45 degrees | 1 of 3 runs gave no value: at slow_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 7 more |  | not measured, pending |
+| wenlock: cmfb_phase_margin, common-mode feedback loop of the charge amplifier | ≥ 45 degrees | 3 of 3 runs gave no value: at tt, no line 'pm_deg = number' was printed (only: sum_error_mv, dc_gain_db, unity_hz, phase_unity) |  | not measured, pending |
 | wenlock: buffer_phase_margin, DAC buffer in unity gain, driving its trim plates | ≥ 45 degrees | 67.30 to 107.4 (3 runs), worst 67.30 at fast_hot | schematic | met |
 | wenlock: startup, power-on settling of the summing nodes and output common mode, from a supply ramp with rst_n low for 20 us | ≤ 100 us | 13.27 to 212.2 (3 runs), worst 212.2 at fast_hot | schematic | missed, pending |
 | wenlock: noise, input-referred noise at 25 kHz, estimated from .noise | ≤ 0.06 aF/rtHz | 1 of 1 runs gave no value: at tt, ngspice: Simulation interrupted due to error!, ERROR: fatal error in ngspice, exit(1) |  | not measured, pending |
@@ -46,7 +46,7 @@ Figures of the .ci/run on a fresh clone of commit 3d4380a with an empty HOME on 
 | wenlock: cds_sign, wrong decisions of sampler and comparator at steps of +-0.1 V and +-0.76 V, and at +0.1 V right after -0.76 V | ≤ 0 decisions | 0 (3 runs), worst 0 at tt | schematic | met |
 | wenlock: cds_baseline, share of a constant differential level on the outputs that reaches the comparator, between two frames with the same drift; 4 % of 100 mV is one fine step | ≤ 0.04 | 5.6e-16 to 5e-07 (3 runs), worst 5e-07 at fast_hot | schematic | met |
 | wenlock: pseudo_res_tau, feedback time constant Rf Cf after reset, from the relaxation of a charge step | ≥ 1 ms | 1.443 to 50.00 (3 runs), worst 1.443 at fast_hot | schematic | met |
-| wenlock: decision_noise, rms noise of one two-sample decision, estimated from .noise with kT/C of both sampling capacitors, referred to the sensor | ≤ 15 aF | 2 of 3 runs gave no value: at tt, ngspice: Simulation interrupted due to error!, ERROR: fatal error in ngspice, exit(1) |  | not measured, pending |
+| wenlock: decision_noise, rms noise of one two-sample decision, estimated from .noise with kT/C of both sampling capacitors, referred to the sensor | ≤ 15 aF | 3 of 3 runs gave no value: at fast_hot, no line 'decision_noise_af = number' was printed (only: sum_error_mv) |  | not measured, pending |
 | wenlock: trim_small, residual at small imbalances and just above a coarse threshold | -150 to 150 aF | 1 of 9 runs gave no value: at tt imbalance=0.02, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000333278, timestep = 1.25e-18: trouble with node "vref", run simulation(s) aborted and 1 more |  | not measured, pending |
 | wenlock: trim_reset_high, residual with the power-on reset released in the high excitation phase | -150 to 150 aF | -31.29 to 31.44 (2 runs), worst 31.44 at fast_hot imbalance=-0.2 reset_at=31.25u | schematic | met |
 | wenlock: buffer_error, DAC buffer output less its ladder voltage at the lowest codes in use and at full scale, coarse (fine = 0) and fine range with its half step (fine = 1) | -1 to 1 mV | -0.1284 to 0.1742 (18 runs), worst 0.1742 at fast_hot code=1 fine=0 | schematic | met |
@@ -60,7 +60,7 @@ Figures of the .ci/run on a fresh clone of commit 3d4380a with an empty HOME on 
 | wenlock: hold_sum_dm, drift of the summing nodes' difference from 1 ms to 50 ms after the reset opens | -3 to 3 mV | -2.426 to 1.666 (8 runs), worst 1.666 at tt sample 6 | schematic | met |
 | wenlock: hold_out_cm, drift of the outputs' common mode from 1 ms to 50 ms after the reset opens | -3 to 3 mV | -150.2 to 15.13 (8 runs), worst -150.2 at tt sample 5 | schematic | missed, pending |
 | wenlock: hold_out_dm, drift of outn - outp from 1 ms to 50 ms after the reset opens; 5 mV is 2.5 % of the 0.2 V swing a side and the differential leakage that Rf carries | -5 to 5 mV | -671.2 to 688.0 (8 runs), worst 688.0 at tt sample 6 | schematic | missed, pending |
-| wenlock: icmfb_phase_margin, input common-mode servo loop, operating point from a power-up through the reset | ≥ 45 degrees | 1 of 3 runs gave no value: at slow_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 7 more |  | not measured, pending |
+| wenlock: icmfb_phase_margin, input common-mode servo loop, operating point from a power-up through the reset | ≥ 45 degrees | 2 of 3 runs gave no value: at fast_hot, no line 'pm_deg = number' was printed (only: sum_error_mv, dc_gain_db, unity_hz, phase_unity) |  | not measured, pending |
 | wenlock: startup_targets, power-on settling with the servo's target 10 mV either side of the CMFB's, and with mismatch | ≤ 100 us | 13.50 to 613.6 (16 runs), worst 613.6 at tt target_offset=0.01 sample 6 | schematic | missed, pending |
 | wenlock: startup_sum_cm, summing nodes' common mode 100 us after power-on less its settled level, servo target at vcm and 10 mV either side; the sinks must not pull charge from the summing nodes when the reset opens | -5 to 5 mV | -25.25 to 1.650 (24 runs), worst -25.25 at tt target_offset=0.01 sample 6 | schematic | missed, pending |
 | wenlock: servo_offset, settled summing-node common mode less the output common mode; 30 mV puts 7.5 mV across each of the four Rf stages, which lowers Rf by under 3 % | -30 to 30 mV | -1.524 to 35.95 (3 runs), worst 35.95 at fast_hot | schematic | missed, pending |
