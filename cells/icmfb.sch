@@ -38,7 +38,7 @@ N -60 -250 20 -250 {lab=dr}
 C {lab_pin.sym} -60 -250 0 0 {name=l7 lab=dr}
 C {lab_pin.sym} 20 -170 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} 20 -200 0 1 {name=l9 lab=vss}
-T {wide: weak inversion, sets the limit and the error amplifier's tail} -400 -150 0 0 0.2 0.2 {}
+T {wide: weak inversion, sets the error amplifier's tail} -400 -150 0 0 0.2 0.2 {}
 T {error amplifier} 240 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=MPA l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -530 0 1 {name=l10 lab=vdd}
@@ -77,7 +77,7 @@ N 420 -350 420 -330 {lab=cs}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MHS l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -300 0 0 {name=l18 lab=rst}
 C {lab_pin.sym} 420 -300 0 1 {name=l19 lab=vdd}
-T {hold: opens the tail while a Cf reset is closed} 460 -310 0 0 0.2 0.2 {}
+T {opens the tail while a Cf reset is closed, so the sinks turn off and nothing winds up} 460 -310 0 0 0.2 0.2 {}
 N 420 -270 420 -230 {lab=et}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MET l=1.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -200 0 0 {name=l20 lab=dr}

@@ -107,7 +107,7 @@ The first circuit showed three faults that the plan had not foreseen: the input 
    * - R13
      - While a Cf reset is closed, the CMFB and the servo set the same node. An offset of a few mV between their targets winds up exponential sinks, which pull up to 0.4 pC from each summing node when the reset opens.
      - serious
-     - The servo's error amplifier has its tail opened while any Cf reset is closed, so its output holds, and each sink is limited by a mirrored current.
+     - The servo's error amplifier has its tail opened while any Cf reset is closed, so its output current stops and the sinks, which mirror it at 1/25, turn off instead of winding up. The mirror also limits each sink.
      - Rows startup_targets and startup_sum_cm: start-up over 8 seeds with the servo's target 10 mV either side of the CMFB's.
    * - R14
      - The noise budget counted its allowance per summing node although it is differential, and the decision noise counted one sample at 150 kHz instead of two at 250 kHz, so the typical residual sum reached 153 to 171 aF.
