@@ -22,7 +22,7 @@ XCbp sp excb cap_cmim w=9.777u l=9.777u m=1
 XCbn sn excb cap_cmim w=9.777u l=9.777u m=1
 
 * bias
-xbias vdd vss ibias rst_n vdd vcm vcmc rst ib_cmp ib_bufc ib_buff vbp vcp vcn vbn bias
+xbias vdd vss ibias rst_n vdd vcm vcmc rst ib_cmp ib_bufc ib_buff vbp vcp vcn vbn vcmc bias
 
 * sampler held at vcmc, its state from R12 to R4, and the comparator's input pair behind it
 * The comparator stands in as its input capacitance, because its latch keeps the operating point

@@ -23,7 +23,7 @@ rb0 b0_source b0 100
 rh h_source h 100
 xdac vdd vss vref b4 b3 b2 b1 b0 h ladder r2r_dac
 
-xbias vdd vss ibias vdd vss vcm vcmc rst ib_cmp ib_buffer ib_spare vbp vcp vcn vbn bias
+xbias vdd vss ibias vdd vss vcm vcmc rst ib_cmp ib_buffer ib_spare vbp vcp vcn vbn vcmc bias
 xload_spare ib_spare ib_spare vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=5
 xload_cmp ib_cmp ib_cmp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 

@@ -19,7 +19,7 @@ vrst_n rst_n_source 0 {vdd}
 rrst_n rst_n_source rst_n 100
 
 * Bias cell: vcm, vcmc and the comparator's current, with the buffers' bias legs loaded
-xbias vdd vss ibias rst_n cmp_en vcm vcmc amp_reset ib_cmp ib_bufc ib_buff vbp vcp vcn vbn bias
+xbias vdd vss ibias rst_n cmp_en vcm vcmc amp_reset ib_cmp ib_bufc ib_buff vbp vcp vcn vbn vcmc bias
 xload_bufc ib_bufc ib_bufc vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=5
 xload_buff ib_buff ib_buff vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=5
 

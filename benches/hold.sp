@@ -12,7 +12,7 @@ xamp sp sn outp outn outp outn outp outn tail tail vdd vss vbp vcp vcn vbn vcm v
 * Bias from a 1 uA reference through its source impedance
 iref vdd ibias 1u
 rref vdd ibias 100meg
-xbias vdd vss ibias rst_n vdd vcm vcmc rst ib_cmp ib_bufc ib_buff vbp vcp vcn vbn bias
+xbias vdd vss ibias rst_n vdd vcm vcmc rst ib_cmp ib_bufc ib_buff vbp vcp vcn vbn vcmc bias
 xload_cmp ib_cmp ib_cmp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 xload_bufc ib_bufc ib_bufc vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=5
 xload_buff ib_buff ib_buff vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=5

@@ -18,13 +18,13 @@ lbreak vcmc vcmc_sense 1e9
 cinject test vcmc_sense 1
 vtest test 0 dc 0 ac 1
 
-* Sampler load: a 250 fF series capacitor a side to the amplifier's band-limited output,
-* whose comparator side the reset switch ties to vcmc from R12 to R4 (reset = 1).
-vreset reset_gate vss {vdd*reset}
-xswitch_p vcmc reset_gate side_p vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xswitch_n vcmc reset_gate side_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XCsample_p side_p outp cap_cmim w=12.86u l=12.86u m=1
-XCsample_n side_n outn cap_cmim w=12.86u l=12.86u m=1
+* Sampler load: the cds cell on the amplifier's band-limited outputs, its reset tying the
+* comparator side to vcmc from R12 to R4 (reset = 1), and the comparator's input capacitance
+vreset reset_source vss {vdd*reset}
+rreset reset_source reset_gate 100
+xcds vss outp outn vcmc reset_gate side_p side_n cds
+ccmp_p side_p vss 10.6f
+ccmp_n side_n vss 10.6f
 XCout_p outp vss cap_cmim w=38.25u l=38.25u m=1
 XCout_n outn vss cap_cmim w=38.25u l=38.25u m=1
 XWside_p side_p vss cparasitic C=2f

@@ -121,7 +121,7 @@ C {lab_pin.sym} 1420 -120 0 1 {name=l67 lab=bd}
 C {lab_pin.sym} 1420 -150 0 1 {name=l68 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -150 0 0 {name=MB2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -180 0 1 {name=l69 lab=bt}
-C {lab_pin.sym} 1580 -150 0 0 {name=l70 lab=vcmc}
+C {lab_pin.sym} 1580 -150 0 0 {name=l70 lab=vcmc_sense}
 C {lab_pin.sym} 1620 -120 0 1 {name=l71 lab=vcmc}
 C {lab_pin.sym} 1620 -150 0 1 {name=l72 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MB3 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -190,6 +190,7 @@ C {opin.sym} -400 -180 0 0 {name=p12 lab=vbp}
 C {opin.sym} -400 -160 0 0 {name=p13 lab=vcp}
 C {opin.sym} -400 -140 0 0 {name=p14 lab=vcn}
 C {opin.sym} -400 -120 0 0 {name=p15 lab=vbn}
+C {ipin.sym} -400 -100 0 0 {name=p16 lab=vcmc_sense}
 T {MS1: 1/4 of MR, 0.25 uA into MPB} 270 240 0 0 0.2 0.2 {}
 T {MPB: the PMOS unit, 4u/4u at 0.25 uA; every vbp mirror counts in these units} 270 -210 0 0 0.2 0.2 {}
 T {MPN: one unit into MNB for vbn} 470 -210 0 0 0.2 0.2 {}
@@ -197,5 +198,6 @@ T {MPC: one unit into MNC for vcn} 670 -210 0 0 0.2 0.2 {}
 T {CVM, CVP: 0.5 pF each, hold vcm and vcp against the CMFB's and the cascodes' kicks} 1240 -330 0 0 0.2 0.2 {}
 T {MBT: two units, 0.5 uA for the vcmc follower} 1560 -310 0 0 0.2 0.2 {}
 T {MB1, MB2: follower pair, 4u/2u for a few mV of offset} 1440 -200 0 0 0.2 0.2 {}
+T {vcmc_sense: MB2's gate, the follower's feedback input, tied to vcmc outside the cell so that a bench can break the loop} 1440 -220 0 0 0.2 0.2 {}
 T {MB3, MB4: NMOS mirror of the follower, 2u/4u} 1440 40 0 0 0.2 0.2 {}
 T {wire loads: 2 fF on each bias net and internal node} 2200 -80 0 0 0.2 0.2 {}

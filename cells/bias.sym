@@ -56,5 +56,8 @@ T {vcn} 55 -66 0 1 0.2 0.2 {}
 B 5 77.5 -42.5 82.5 -37.5 {name=vbn dir=out}
 L 4 60 -40 80 -40 {}
 T {vbn} 55 -46 0 1 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vcmc_sense dir=in}
+L 4 -80 0 -60 0 {}
+T {vcmc_sense} -55 -6 0 0 0.2 0.2 {}
 T {@symname} 0 -195 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 185 0 0 0.2 0.2 {hcenter=true}

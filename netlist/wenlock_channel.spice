@@ -11,7 +11,7 @@ XCbn sn excb cap_cmim w=9.777u l=9.777u m=1
 * charge amplifier and its bias
 xamp sp sn outp outn outp outn outp outn amp_tail amp_tail vdd vss vbp vcp vcn vbn vcm vcm rst
 + wenlock_charge_amp
-xbias vdd vss ibias amp_rst_n cmp_en_drive vcm vcmc rst ib_cmp ib_bufc ib_buff vbp vcp vcn vbn bias
+xbias vdd vss ibias amp_rst_n cmp_en_drive vcm vcmc rst ib_cmp ib_bufc ib_buff vbp vcp vcn vbn vcmc bias
 
 * Cf reset: power-on reset or the controller's per-frame reset (amp_rst_n = rst_n and not amp_rst)
 xreset_or amp_rst_n amp_rst_drive rst_n vdd vss sg13g2_nor2b_1
