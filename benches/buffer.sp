@@ -21,7 +21,6 @@ let ladder_mv = 1000 * v(ladder)
 print ladder_mv error_mv
 
 * Drain-source voltage above the model's saturation voltage, each amplifying device
-* MNOS, the source end of the output stack, works in triode by design and is left out.
 let margin = vector(16)
 let margin[0] = v(vdd) - v(xbuffer.vbnc) - abs(@n.xbuffer.xmpc.nsg13_lv_pmos[vdss])
 let margin[1] = v(xbuffer.vbpc) - abs(@n.xbuffer.xmnc.nsg13_lv_nmos[vdss])
@@ -37,7 +36,7 @@ let margin[10] = v(xbuffer.x1) - v(xbuffer.f1) - abs(@n.xbuffer.xmn5.nsg13_lv_nm
 let margin[11] = v(xbuffer.o1) - v(xbuffer.f2) - abs(@n.xbuffer.xmn6.nsg13_lv_nmos[vdss])
 let margin[12] = v(xbuffer.f1) - abs(@n.xbuffer.xmn3.nsg13_lv_nmos[vdss])
 let margin[13] = v(xbuffer.f2) - abs(@n.xbuffer.xmn4.nsg13_lv_nmos[vdss])
-let margin[14] = v(out) - v(xbuffer.so) - abs(@n.xbuffer.xmno.nsg13_lv_nmos[vdss])
+let margin[14] = v(out) - abs(@n.xbuffer.xmno.nsg13_lv_nmos[vdss])
 let margin[15] = v(vdd) - v(out) - abs(@n.xbuffer.xmpo.nsg13_lv_pmos[vdss])
 print margin
 let headroom_mv = 1000 * vecmin(margin)

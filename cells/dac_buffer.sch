@@ -19,7 +19,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MPC l=4u w=1u ng=1 m=1 model=s
 C {lab_pin.sym} 220 -330 0 1 {name=l4 lab=vdd}
 C {lab_pin.sym} 220 -300 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 180 -300 0 0 {name=l6 lab=ib}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -150 0 0 {name=MNCD l=26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -150 0 0 {name=MNCD l=24u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -120 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 220 -150 0 1 {name=l8 lab=vss}
 N 220 -270 220 -220 {lab=vbnc}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 220 -220 0 1 {name=l9 lab=vbnc}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MPCD l=22u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 420 -300 0 1 {name=l11 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -150 0 0 {name=MNC l=26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -150 0 0 {name=MNC l=24u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -150 0 0 {name=l12 lab=vbnc}
 C {lab_pin.sym} 420 -120 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 420 -150 0 1 {name=l14 lab=vss}
@@ -55,7 +55,7 @@ N 560 -150 560 -220 {lab=vbns}
 N 560 -220 620 -220 {lab=vbns}
 C {lab_pin.sym} 620 -220 0 1 {name=l21 lab=vbns}
 T {MPC, MPS: one unit each into the diodes} 180 -80 0 0 0.2 0.2 {}
-T {MNCD, MNC: L = 26u weak diodes, so vbnc puts f1, f2 near 0.16 V,} 180 -60 0 0 0.2 0.2 {}
+T {MNCD, MNC: L = 24u weak diodes, so vbnc puts f1, f2 near 0.15 V,} 180 -60 0 0 0.2 0.2 {}
 T {between MN3/MN4's saturation voltage and o1 less MN6's} 180 -45 0 0 0.2 0.2 {}
 T {MPCD: L = 22u, leaves 0.2 V across MP7/MP8 at 1.2 V, inside the window that MP9/MP10 leave} 180 -25 0 0 0.2 0.2 {}
 T {MNS: the sink unit, 2u x 8u at 0.05 uA} 180 -5 0 0 0.2 0.2 {}
@@ -155,8 +155,6 @@ N 1580 -100 1620 -100 {lab=o1}
 N 1620 -100 1760 -100 {lab=o1}
 N 1760 -100 1760 100 {lab=o1}
 N 1760 100 1780 100 {lab=o1}
-N 1760 100 1760 200 {lab=o1}
-N 1760 200 1780 200 {lab=o1}
 C {sg13g2_pr/cap_cpara.sym} 1580 -70 0 0 {name=CW1 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1580 -40 0 1 {name=l57 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1620 -160 2 0 {name=CC model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
@@ -169,7 +167,7 @@ C {sg13g2_pr/rhigh.sym} 1720 -190 0 0 {name=RZ w=0.5u l=77u b=0 m=1 model=rhigh 
 N 1720 -160 1720 -140 {lab=out}
 N 1720 -140 1820 -140 {lab=out}
 T {CC 0.8 pF, RZ 250k puts the zero in the left half plane} 1560 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=MPO l=4u w=1u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=MPO l=4u w=1u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -330 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1820 -300 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} 1780 -300 0 0 {name=l61 lab=ib}
@@ -177,17 +175,11 @@ N 1820 -270 1820 -140 {lab=out}
 N 1820 -140 1820 70 {lab=out}
 C {lab_pin.sym} 1820 -140 0 1 {name=l62 lab=out}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=MNO l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 100 0 1 {name=l63 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MNOS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 230 0 1 {name=l64 lab=vss}
-C {lab_pin.sym} 1820 200 0 1 {name=l65 lab=vss}
-N 1820 130 1820 150 {lab=so}
-N 1820 150 1820 170 {lab=so}
-C {lab_wire.sym} 1820 150 0 0 {name=l66 sig_type=std_logic lab=so}
-T {MPO: 3 units, 0.15 uA} 1860 -280 0 0 0.2 0.2 {}
-T {MNO, MNOS: two 0.5u/0.13u in series, short L for its higher Vth and stacked for more vgs,} 1860 100 0 0 0.2 0.2 {}
-T {so that o1 sits about 0.34 V up at fast_hot, above MN4 and MN6; pulls out below 1 mV at code 0} 1860 120 0 0 0.2 0.2 {}
-T {MNOS is the source end of the stack and works in triode} 1860 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 130 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 1820 100 0 1 {name=l64 lab=vss}
+T {MPO: 5 units, 0.25 uA, more than the 0.2 uA tail that slews o1,} 1860 -280 0 0 0.2 0.2 {}
+T {so that CC cannot drag out below vss when a code step turns MNO off} 1860 -260 0 0 0.2 0.2 {}
+T {MNO: short L for its higher Vth, keeps o1 above MN4 and MN6 at code 31 and pulls out below 1 mV at code 0} 1860 100 0 0 0.2 0.2 {}
 T {wire loads} 1900 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 2000 -200 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2000 -230 0 1 {name=l67 lab=out}
