@@ -60,11 +60,11 @@ T {between MN3/MN4's saturation voltage and o1 less MN6's} 180 -45 0 0 0.2 0.2 {
 T {MPCD: L = 22u, leaves 0.2 V across MP7/MP8 at 1.2 V, inside the window that MP9/MP10 leave} 180 -25 0 0 0.2 0.2 {}
 T {MNS: the sink unit, 2u x 8u at 0.05 uA} 180 -5 0 0 0.2 0.2 {}
 T {input pair} 780 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MPT l=4u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MPT l=4u w=1u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 920 -300 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 880 -300 0 0 {name=l24 lab=ib}
-T {MPT: 4 units, 0.2 uA tail} 940 -280 0 0 0.2 0.2 {}
+T {MPT: 3 units, 0.15 uA tail} 940 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -150 0 0 {name=MP2 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -150 0 0 {name=l25 lab=in}
 C {lab_pin.sym} 820 -150 0 1 {name=l26 lab=vdd}
@@ -167,7 +167,7 @@ C {sg13g2_pr/rhigh.sym} 1720 -190 0 0 {name=RZ w=0.5u l=77u b=0 m=1 model=rhigh 
 N 1720 -160 1720 -140 {lab=out}
 N 1720 -140 1820 -140 {lab=out}
 T {CC 0.8 pF, RZ 250k puts the zero in the left half plane} 1560 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=MPO l=4u w=1u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=MPO l=4u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -330 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1820 -300 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} 1780 -300 0 0 {name=l61 lab=ib}
@@ -177,7 +177,7 @@ C {lab_pin.sym} 1820 -140 0 1 {name=l62 lab=out}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=MNO l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 130 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1820 100 0 1 {name=l64 lab=vss}
-T {MPO: 5 units, 0.25 uA, more than the 0.2 uA tail that slews o1,} 1860 -280 0 0 0.2 0.2 {}
+T {MPO: 4 units, 0.2 uA, more than the 0.15 uA tail that slews o1,} 1860 -280 0 0 0.2 0.2 {}
 T {so that CC cannot drag out below vss when a code step turns MNO off} 1860 -260 0 0 0.2 0.2 {}
 T {MNO: short L for its higher Vth, keeps o1 above MN4 and MN6 at code 31 and pulls out below 1 mV at code 0} 1860 100 0 0 0.2 0.2 {}
 T {wire loads} 1900 -420 0 0 0.3 0.3 {}
