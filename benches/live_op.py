@@ -59,6 +59,15 @@ wrdata live_state.txt all
 """
 
 
+def operating_options(reltol=None):
+    """Newton from the nodesets alone: tight tolerances, no gmin or source stepping."""
+    if reltol is None:
+        return OPTIONS
+    if not 0 < reltol < 1:
+        raise LiveOpError(f"reltol {reltol} is not between 0 and 1")
+    return f"{OPTIONS} reltol={reltol:g}"
+
+
 def nodesets(path):
     """A .nodeset line for every node voltage at the last point of a wrdata file."""
     try:
@@ -96,6 +105,7 @@ def main(argv=None):
     parser.add_argument("--remove", action="append", default=[], help="element to leave out of the power-up")
     parser.add_argument("--supply", default="vdd", help="DC supply source to ramp")
     parser.add_argument("--stop", type=float, default=3e-3, help="length of the power-up in seconds")
+    parser.add_argument("--reltol", type=float, help="relative tolerance of the operating point that the deck solves next")
     parser.add_argument("--ngspice", default="ngspice")
     args = parser.parse_args(argv)
     try:
@@ -119,7 +129,7 @@ def main(argv=None):
         with open("live.sp", "w") as handle:
             handle.write(circuit.rstrip("\n") + "\n\n* Node voltages at the end of the power-up\n")
             handle.write("\n".join(nodesets("live_state.txt")) + "\n")
-            handle.write(OPTIONS + "\n.end\n")
+            handle.write(operating_options(args.reltol) + "\n.end\n")
     except LiveOpError as error:
         print(f"live_op: {error}", file=sys.stderr)
         return 1

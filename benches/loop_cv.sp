@@ -2,9 +2,9 @@
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-* Power-on reset through an RC, open at the operating point
-rrst vdd rst_n 1meg
-crst rst_n vss 30p
+* Power-on reset, released at 20 us in the power-up and open at the operating point
+vrst rst_source 0 dc {vdd} pwl(0 0 20u 0 20.005u {vdd})
+rrst rst_source rst_n 100
 xfixture vdd vss rst_n sp sn outp outn vbp vcp vcn vbn vcm rst wenlock_amp_fixture
 xamp sp sn outp outn fbp fbn outp outn tail tail vdd vss vbp vcp vcn vbn vcm vcm rst wenlock_charge_amp
 
@@ -22,14 +22,17 @@ vtestn testn 0 dc 0 ac -0.5
 
 .control
 * Power up the closed loop and load the deck with its node voltages, because .op alone
-* settles where the servo's sinks are off and the summing nodes sit far below vcm.
-shell python3 $ROOT/benches/live_op.py run.sp --close lbreakp --close lbreakn --remove cinjectp --remove cinjectn
+* settles where the servo's sinks are off and the summing nodes sit far below vcm. Newton stops
+* at reltol 1e-2, because only Rf's femtoamperes hold the outputs' difference at DC, and rounding
+* moves it by more than 1e-3 from one iteration to the next.
+shell python3 $ROOT/benches/live_op.py run.sp --reltol 1e-2 --close lbreakp --close lbreakn --remove cinjectp --remove cinjectn
 source live.sp
 op
 
 * Refuse an operating point that the servo does not hold
 let sum_error_mv = 1000 * ((v(sp) + v(sn)) / 2 - (v(outp) + v(outn)) / 2)
-print sum_error_mv
+let out_dm_mv = 1000 * (v(outn) - v(outp))
+print sum_error_mv out_dm_mv
 let held = abs(sum_error_mv) lt 30
 set held_stored = "$&held"
 

@@ -82,6 +82,13 @@ class LiveOpTest(unittest.TestCase):
         with self.assertRaises(live_op.LiveOpError):
             live_op.nodesets(path)
 
+    def test_operating_tolerance(self):
+        print("operating point tolerance kept, extended, refused")
+        self.assertEqual(live_op.operating_options(), live_op.OPTIONS)
+        self.assertEqual(live_op.operating_options(1e-2), live_op.OPTIONS + " reltol=0.01")
+        with self.assertRaises(live_op.LiveOpError):
+            live_op.operating_options(2)
+
     def test_missing_state_fails(self):
         print("missing state file")
         with self.assertRaises(live_op.LiveOpError):
