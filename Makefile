@@ -103,7 +103,6 @@ calib: all
 # Shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS        := slow_cold_high,fast_hot_low,fast_hot_wcs,slow_cold_bcs
 CROSSING_BENCHES := startup loop_cv loop_cmfb loop_icmfb pseudo_res cds buffer loop_buffer loop_vcmc gain
-RECALIBRATE_AT   := 5.01875e-3
 
 crossings: all
 	$(call need,signoff)
@@ -116,9 +115,9 @@ crossings: all
 # Calibration with en raised 5 ms after the reset opens, every corner, outside CI
 recalibration: all
 	$(call need,signoff)
-	-signoff sim $(CONFIG) calib --corner tt,slow_cold,fast_hot --samples 0 --at imbalance=-0.2,0.2 \
-	  --at enable_at=$(RECALIBRATE_AT) --out $(BUILD)/recalibration > $(BUILD)/recalibration.log 2>&1
-	python3 scripts/results.py $(CONFIG) --run recalibration --values $(BUILD)/recalibration/spec/values.csv \
+	-signoff sim benches/recalibration.toml recalibration --samples 0 \
+	  --out $(BUILD)/recalibration > $(BUILD)/recalibration.log 2>&1
+	python3 scripts/results.py benches/recalibration.toml --run recalibration --values $(BUILD)/recalibration/spec/values.csv \
 	  --listing "make recalibration" > $(BUILD)/recalibration.rst
 	@tail -3 $(BUILD)/recalibration.log
 

@@ -58,8 +58,9 @@ xcontroller clk rst_n en mod cmp pol coarse4 coarse3 coarse2 coarse1 coarse0
 .option xtrtol=7
 
 * Start from power-up: the operating point of the whole channel with its 50 GOhm summing nodes
-* does not converge, so the supplies ramp from zero instead.
-.tran 1u {stop_at} uic
+* does not converge, so the supplies ramp from zero instead. With steps of up to 1 us two runs
+* stopped with a time step too small while a DAC settled, so the step is capped at 0.5 us.
+.tran 0.5u {stop_at} uic
 
 .control
 save v(outp) v(outn) v(mod) v(en) v(done) v(acc) v(vdd) v(vref) v(ibias) i(vdd) i(vref) v(cmp) v(strobe)
