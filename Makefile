@@ -101,12 +101,13 @@ calib: all
 	signoff sim $(CONFIG) calib --corner tt --samples 0 --at imbalance=-0.2,0,0.2
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
+JOBS             ?= $(shell nproc)
 CROSSINGS        := slow_cold_high,fast_hot_low,fast_hot_wcs,slow_cold_bcs
 CROSSING_BENCHES := startup loop_cv loop_cmfb loop_icmfb pseudo_res cds buffer loop_buffer loop_vcmc gain
 
 crossings: all
 	$(call need,signoff)
-	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 	  --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1
 	python3 scripts/results.py benches/crossings.toml --run crossings --values $(BUILD)/crossings/spec/values.csv \
 	  --listing "make crossings" > $(BUILD)/crossings.rst
@@ -115,7 +116,7 @@ crossings: all
 # Calibration with en raised 5 ms after the reset opens, every corner, outside CI
 recalibration: all
 	$(call need,signoff)
-	-signoff sim benches/recalibration.toml recalibration --samples 0 \
+	-signoff sim benches/recalibration.toml recalibration --samples 0 -j $(JOBS) \
 	  --out $(BUILD)/recalibration > $(BUILD)/recalibration.log 2>&1
 	python3 scripts/results.py benches/recalibration.toml --run recalibration --values $(BUILD)/recalibration/spec/values.csv \
 	  --listing "make recalibration" > $(BUILD)/recalibration.rst
