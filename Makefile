@@ -110,7 +110,7 @@ crossings: all
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 	  --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1
 	python3 scripts/results.py benches/crossings.toml --run crossings --values $(BUILD)/crossings/spec/values.csv \
-	  --listing "make crossings" > $(BUILD)/crossings.rst
+	  --listing "make crossings" --log $(BUILD)/crossings.log > $(BUILD)/crossings.rst
 	@tail -3 $(BUILD)/crossings.log
 
 # Calibration with en raised 5 ms after the reset opens, every corner, outside CI
@@ -119,7 +119,7 @@ recalibration: all
 	-signoff sim benches/recalibration.toml recalibration --samples 0 -j $(JOBS) \
 	  --out $(BUILD)/recalibration > $(BUILD)/recalibration.log 2>&1
 	python3 scripts/results.py benches/recalibration.toml --run recalibration --values $(BUILD)/recalibration/spec/values.csv \
-	  --listing "make recalibration" > $(BUILD)/recalibration.rst
+	  --listing "make recalibration" --log $(BUILD)/recalibration.log > $(BUILD)/recalibration.rst
 	@tail -3 $(BUILD)/recalibration.log
 
 # Sign-off, every check of every configuration

@@ -7,25 +7,34 @@ Open
 ----
 
 Operating point of the small-signal benches
-   With the 1 TH hold inductors gone, .op of the charge amplifier converges to a dead state, where the summing nodes sit far below vcm. Nodesets on a few nodes, a lower gmin and abstol, and ngspice's optran all failed to reach the live state. benches/live_op.py now powers up the closed loop in a transient, writes a nodeset for every node from its last point, and loads the bench's deck with them, and Newton with tight tolerances and no gmin or source stepping then starts from the live state. A comparator instance in the fixture kept Newton from converging, so the fixture carries the comparator as its input capacitance. The power-up itself still stops with a time step too small at some corners, so the loop and noise rows have figures only where it finishes.
+   With the 1 TH hold inductors gone, .op of the charge amplifier converges to a dead state, where the summing nodes sit far below vcm. Nodesets on a few nodes, a lower gmin and abstol, and ngspice's optran all failed to reach the live state. benches/live_op.py powers up the closed loop in a transient, writes a nodeset for every node from its last point, and loads the bench's deck with them. A comparator instance in the fixture kept Newton from converging, so the fixture carries the comparator as its input capacitance. Three further faults were found on the way. At slow_cold the power-up stopped at 26.5 us with a time step too small on rst_n, because the 30 us RC reset held the bias cell's small reset inverter in its linear region; a 5 ns reset edge through 100 ohm replaced it (`signoff sim signoff/wenlock.toml loop_cv --corner slow_cold --samples 0`). At tt Newton from the nodesets then ran out of iterations at reltol 1e-3, because only Rf's femtoamperes hold the outputs' difference at DC and rounding moves it from one iteration to the next, so the benches solve at reltol 1e-2, and the outputs' difference of the solution (77 mV at tt) is printed beside the figures. At slow_cold Newton from the nodesets still goes to NaN even at reltol 1e-2, so rows cv_phase_margin, cmfb_phase_margin and noise have no value there.
 
 Extracted comparator offset runs
-   On the extracted comparator, 4 of the 30 offset seeds stop with a time step too small at tt, about 40 ns after a strobe edge while the latch decides (`signoff run signoff/comparator.toml`). The node that ngspice names moves with the order of the netlist, more iterations do not help, and the schematic with every extracted capacitor finishes all 30 seeds, so the trigger lies in the extracted device list. The channel keeps the comparator's schematic until every seed finishes.
+   On the extracted comparator some offset seeds stop with a time step too small about 30 to 40 ns after a strobe edge, while the output inverters switch, and ngspice names node ib (`signoff sim signoff/comparator.toml offset --corner tt`). Three integration settings were run at tt: gear at reltol 1e-4 stopped 4 of 30 seeds (13, 15, 17 and 24), trapezoidal at reltol 1e-4 stopped 2 of 30 (19 and 21), and gear at the default reltol stopped 1 of the 22 that ran (5). Seed 19 stopped at the same instant with the dummies' large junction areas set to zero, so those junctions are not the trigger, and the schematic with every extracted capacitor finishes all 30 seeds. The bench keeps gear at reltol 1e-4, and the channel keeps the comparator's schematic until every seed finishes.
 
 Noise
-   The input-referred noise at 25 kHz missed 0.06 aF/rtHz with the first-cut amplifier (0.063 aF/rtHz) and with the reshaped input pair and the earlier PMOS-sink servo (0.071 aF/rtHz at tt, bench noise with the two-sample fold and the real trim path). The decision noise missed its 15 aF rms in both. With the present servo the noise bench has no operating point at tt, and the per-block shares are not printed yet.
-
-DAC buffer headroom
-   The folding mirror MN3, MN4 of dac_buffer sits 13 to 36 mV below its saturation voltage at code 31 at every corner (row buffer_headroom). The low-voltage cascode mirror cannot fit two saturated NMOS under o1, which is about 0.29 V at fast_hot. A PMOS-side cascode driven from x1 is the likely fix and has not been run.
-
-vcmc follower's loop
-   The follower's feedback input is MB2's gate, tied to vcmc inside the bias cell, so the bench cannot break the loop (row vcmc_phase_margin). On a copy of the bias cell with that input on a port, the phase margin was 87 to 90 degrees at the three corners with the sampler's reset closed.
+   The input-referred noise at 25 kHz missed 0.06 aF/rtHz with the first-cut amplifier (0.063 aF/rtHz), with the reshaped input pair and an earlier servo (0.071 aF/rtHz), and with the present servo (0.0695 aF/rtHz at tt, bench noise with the two-sample fold and the real trim path). The decision noise was 34.9 aF rms against 15 aF. The bench's share table puts the input pair's flicker at 31 % of the spot noise power at tt, its thermal noise at 14 %, its gate-current shot noise at 24 % and the servo sinks' channel noise at 24 %, and at fast_hot the shot noise and the sinks take 37 % and 36 %. Half the power or more therefore follows the leakage, so a larger input pair for less flicker costs as much in shot noise, and the sinks' noise needs degeneration.
 
 Calibration CPU time
    The break-before-make drivers add about a third to the CPU time of a calibration (297 s against 393 s side by side on a loaded machine), so a calibration now takes longer than the plan's 3 minutes on one core.
 
 Fixed
 -----
+
+Recalibration time-out
+   The first make recalibration ran every calibration into the calib bench's 10-minute time-out, because a run with en 5 ms after the reset covers about 6 ms instead of 0.9 ms. The recalibration now has its own bench in benches/recalibration.toml with a 90-minute time-out, and the calib bench's time-out is 20 minutes, because a calibration took up to 8 minutes on a loaded machine.
+
+DAC buffer headroom
+   The folding mirror MN3, MN4 of dac_buffer sat 13 to 36 mV below its saturation voltage at code 31 (row buffer_headroom), because two NMOS under o1 each needed about 0.13 V at fast_hot, where o1 is only 0.29 V, and the low-voltage mirror also needed Vgs(MN3) above two saturation voltages. The folding mirror moved to the PMOS side (MP7, MP8 with their gates on x1), MN3 and MN4 became wide fixed sinks with their own bias branch, and MN5, MN6 were widened. The headroom is now 15 mV at fast_hot and 29 mV at tt (bench buffer at the three corners).
+
+DAC buffer undershoot after a code step
+   With a stacked output device and 0.15 uA from MPO, a calibration at tt stopped at 135.9 us with a time step too small on vref (`signoff sim signoff/wenlock.toml calib --corner tt --samples 0 --at imbalance=-0.2`). After a 0 to 16 code step the tail slewed o1 through the compensation capacitor faster than MPO could feed the output, which fell to -0.14 V. One output device with MPO's current above the tail's (0.2 against 0.15 uA) keeps the output above -20 mV, and the calibration completes.
+
+vcmc follower's loop
+   The follower's feedback input, MB2's gate, was tied to vcmc inside the bias cell, so the bench could not break the loop (row vcmc_phase_margin). The input is now the port vcmc_sense, tied to vcmc at every instance, and the phase margin is 89 degrees at the three corners with the sampler's reset closed (bench loop_vcmc).
+
+Calibration stopped while a DAC settled
+   A calibration at tt and imbalance 0.02 stopped at 333 us with a time step too small on vref, while the fine buffer settled after a code change, and the same channel with the reset released at 31.25 us stopped at 134 us (`signoff sim signoff/wenlock.toml calib --corner tt --samples 0 --at imbalance=0.02`). Ten times the iteration limit per time point (itl4 = 100) stopped both runs at the same instants, and a run that saved its output only from 332 us passed the same instant, so the step history decides it. A charge tolerance of 1e-16 let the second run finish. With the time step capped at 0.5 us instead of 1 us both runs finish (17.6 aF at imbalance 0.02), in about the same CPU time, and the deck keeps that cap.
 
 Input gate leakage against the feedback resistor
    The PMOS input pair of cv_ota leaks gate current into summing nodes that only Rf holds at DC, and Rf cannot carry it, because a back-to-back sub-threshold chain passes at most the current of its devices at zero gate drive. In the first cut the summing nodes crept up and the amplifier locked dead about 12 ms after the reset opened. The input common-mode servo icmfb now senses the OTA's tail against a replica of the tail and input device with its gate at vcm, and two NMOS sinks take the common-mode part of the leakage from sp and sn (bench hold, 50 ms with the excitation running, and bench startup).

@@ -6,6 +6,7 @@ import csv
 import json
 import math
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -145,7 +146,17 @@ def table(configs, values_dir, pending):
     return "\n".join(lines)
 
 
-def listing(configs, values_path, command):
+def unmeasured_rows(log_path):
+    """Rows that a signoff sim log reports as not measured, with its text."""
+    found = []
+    for line in pathlib.Path(log_path).read_text().splitlines():
+        match = re.match(r"row (\S+), not measured: (.*)$", line)
+        if match:
+            found.append((match.group(1), re.sub(r"; see \S+$", "", match.group(2))))
+    return found
+
+
+def listing(configs, values_path, command, log_path=None):
     """Every figure of a run with its limit, as an RST table."""
     rows = {}
     for config in configs:
@@ -161,6 +172,10 @@ def listing(configs, values_path, command):
             limit = limit_text(row) if row else ""
             lines += [f"   * - {name}", f"     - {where}", f"     - {figure(number)} {unit}",
                       f"     - {limit}", f"     - {state} ({netlist})"]
+    if log_path:
+        missing = unmeasured_rows(log_path)
+        lines += ["", "Rows without a value in that run:", ""]
+        lines += [f"- {name}: {text}" for name, text in missing] or ["- none"]
     return "\n".join(lines)
 
 
@@ -198,6 +213,7 @@ def main():
     parser.add_argument("--readme", help="rewrite the results block of this file in place")
     parser.add_argument("--listing", metavar="COMMAND",
                         help="list every figure of --values with its limit, for a run made by COMMAND")
+    parser.add_argument("--log", help="signoff sim log whose rows without a value join the listing")
     parser.add_argument("--datasheet", help="rewrite the results block of this RST file with a table by corner")
     parser.add_argument("--corners", default="tt,slow_cold,fast_hot")
     arguments = parser.parse_args()
@@ -217,7 +233,7 @@ def main():
         return
 
     if arguments.listing:
-        print(listing(arguments.configs, arguments.values, arguments.listing))
+        print(listing(arguments.configs, arguments.values, arguments.listing, arguments.log))
         return
 
     print(f"reading {len(arguments.configs)} configurations", file=sys.stderr)
