@@ -43,7 +43,8 @@ let phase = 180 * cph(loop) / pi
 meas ac dc_gain_db find magnitude at=100
 meas ac unity_hz when magnitude=0
 meas ac phase_unity find phase when magnitude=0
-let pm_deg = 180 + phase_unity
+* Fold the phase into (-360, 0] degrees, because the continuous phase can start a turn up
+let pm_deg = 180 + phase_unity - 360 * floor((phase_unity + 360) / 360)
 if $held_stored = 0
   echo "operating point not held by the servo: no phase margin is printed"
 else

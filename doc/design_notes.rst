@@ -21,6 +21,9 @@ Calibration CPU time
 Fixed
 -----
 
+Phase margin a turn too high
+   make crossings printed a CMFB phase margin of 413 degrees at fast_hot_wcs, because the continuous phase of the loop gain started a turn up and the bench added 180 degrees to it (bench loop_cmfb, phase at unity gain +233 degrees). Every loop bench now folds the phase at unity gain into -360 to 0 degrees before it adds 180, which gives 53 degrees there.
+
 Recalibration time-out
    The first make recalibration ran every calibration into the calib bench's 10-minute time-out, because a run with en 5 ms after the reset covers about 6 ms instead of 0.9 ms. The recalibration now has its own bench in benches/recalibration.toml with a 90-minute time-out, and the calib bench's time-out is 20 minutes, because a calibration took up to 8 minutes on a loaded machine.
 
