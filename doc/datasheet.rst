@@ -1,7 +1,7 @@
 Wenlock-trim datasheet
 ======================
 
-Wenlock-trim reads a differential capacitive accelerometer of 144.96 fF per side at a 25 kHz excitation and nulls its static imbalance of up to ±29 fF when you raise en. After calibration the channel gives outn - outp steps of about 26 uV per aF of C+ - C-, and the comparator is powered down. An input common-mode servo sinks the input pair's gate leakage, so the charge amplifier holds its operating point for as long as the supply stays up.
+Wenlock-trim reads a differential capacitive accelerometer of 144.96 fF per side at a 25 kHz excitation and nulls its static imbalance of up to ±29 fF when you raise en. After calibration the channel gives outn - outp steps of about 26 uV per aF of C+ - C-, and the comparator is powered down. An input common-mode servo sinks the common-mode part of the input pair's gate leakage, which holds the summing nodes' common mode. With mismatch, the differential part of the leakage still moves the outputs apart over tens of milliseconds after the reset opens, so you should expect an output offset of up to several hundred mV on a given part until the servo has a differential part.
 
 Operating conditions
 --------------------

@@ -162,7 +162,8 @@ def listing(configs, values_path, command, log_path=None):
     for config in configs:
         rows.update({row["name"]: row for row in load_config(config)[1]})
     values = read_values(values_path)
-    lines = [f"Made by ``{command}``, read from its spec/values.csv.", "",
+    lines = [f".. Written by scripts/results.py --listing from the spec/values.csv of ``{command}``.", "",
+             f"Made by ``{command}``.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Where", "     - Value", "     - Limit", "     - Status"]
     for name, samples in values.items():
