@@ -6,8 +6,11 @@ Each entry is a failure met while building the channel, with its cause and the f
 Open
 ----
 
+Charge step that grows at slow_cold
+   In the bench pseudo_res at slow_cold the charge step on the outputs grew from 23.27 mV to 23.52 mV over 500 us instead of relaxing, so the row read -46 ms (the .ci/run on commit 348aa96). Rf Cf at slow_cold is far longer than the window, and the bench reads any change under 1 % as its 50 ms bound; before the DAC buffer's folding mirror moved to the PMOS side the step also grew there, by under 1 %. Its cause has not been traced yet.
+
 Differential part of the input servo
-   With mismatch at tt the two input devices and the two sinks leak different currents, and Rf cannot carry the difference, so outn - outp ramps at up to 84 mV/ms after the reset opens (about 1.6 pA into Cf) and drifts by up to 688 mV from 1 ms to 50 ms (bench hold, 8 seeds). A linear differential loop that keeps that drift within the row's 5 mV must settle within about 1 ms, so its time constant must lie under about 0.3 ms, while the row pseudo_res_tau asks the same differential feedback for at least 1 ms, so that the 25 kHz signal does not droop. A proportional form, a small pair on outp and outn steering the sinks' current apart up to 3:1 with its crossover near 1 kHz, met every hold row at tt over 8 seeds (outn - outp within -0.08 to +0.03 mV), but the relaxation of a charge step fell to 0.098 ms at tt (`signoff sim signoff/wenlock.toml pseudo_res --corner tt,fast_hot --samples 0`), startup took 391 us at fast_hot, and a calibration at fast_hot and +0.2 ended at +85 aF. A slow form, the same pair behind a lag-lead filter on the steering gates (a back-to-back PMOS pseudo-resistor from each diode, 60 fF from the diode and 1.9 pF across the gates, crossover near 15 Hz), kept the relaxation at the bench's 50 ms bound at tt and 1.38 ms at fast_hot, but over 8 seeds at tt outn - outp still drifted by up to 609 mV from 1 ms to 50 ms, the outputs' common mode by up to -254 mV and the summing nodes' common mode by up to 77 mV (`signoff sim signoff/wenlock.toml hold --corner tt`), as the analysis above predicts. Neither form is in the channel. The channel keeps the common-mode servo alone, and rows hold_out_cm and hold_out_dm stay open until the leakage mismatch itself is smaller (a larger input pair with less gate overlap, or a matched pair of sinks trimmed with the calibration).
+   With mismatch at tt the two input devices and the two sinks leak different currents, and Rf cannot carry the difference, so outn - outp ramps at up to 84 mV/ms after the reset opens (about 1.6 pA into Cf) and drifts by up to 688 mV from 1 ms to 50 ms (bench hold, 8 seeds). A linear differential loop that keeps that drift within the row's 5 mV must settle within about 1 ms, so its time constant must lie under about 0.3 ms, while the row pseudo_res_tau asks the same differential feedback for at least 1 ms, so that the 25 kHz signal does not droop. A proportional form, a small pair on outp and outn steering the sinks' current apart up to 3:1 with its crossover near 1 kHz, met every hold row at tt over 8 seeds (outn - outp within -0.08 to +0.03 mV), but the relaxation of a charge step fell to 0.098 ms at tt (`signoff sim signoff/wenlock.toml pseudo_res --corner tt,fast_hot --samples 0`), startup took 391 us at fast_hot, and a calibration at fast_hot and +0.2 ended at +85 aF. A slow form, the same pair behind a lag-lead filter on the steering gates (a back-to-back PMOS pseudo-resistor from each diode, 60 fF from the diode and 1.9 pF across the gates, crossover near 15 Hz), kept the relaxation at 8.6 ms at tt and 1.41 ms at fast_hot, but over 8 seeds at tt outn - outp still drifted by up to 609 mV from 1 ms to 50 ms and ran into the outputs' limits, the outputs' common mode moved by up to -254 mV and the summing nodes' common mode by up to 77 mV (`signoff sim signoff/wenlock.toml hold --corner tt`), as the analysis above predicts, and a calibration at tt and +0.2 ended at 172 aF. Neither form is in the channel. The channel keeps the common-mode servo alone, and rows hold_out_cm and hold_out_dm stay open until the leakage mismatch itself is smaller (a larger input pair with less gate overlap, or a matched pair of sinks trimmed with the calibration).
 
 Operating point of the small-signal benches
    With the 1 TH hold inductors gone, .op of the charge amplifier converges to a dead state, where the summing nodes sit far below vcm. Nodesets on a few nodes, a lower gmin and abstol, and ngspice's optran all failed to reach the live state. benches/live_op.py powers up the closed loop in a transient, writes a nodeset for every node from its last point, and loads the bench's deck with them. A comparator instance in the fixture kept Newton from converging, so the fixture carries the comparator as its input capacitance. Three further faults were found on the way. At slow_cold the power-up stopped at 26.5 us with a time step too small on rst_n, because the 30 us RC reset held the bias cell's small reset inverter in its linear region; a 5 ns reset edge through 100 ohm replaced it (`signoff sim signoff/wenlock.toml loop_cv --corner slow_cold --samples 0`). At tt Newton from the nodesets then ran out of iterations at reltol 1e-3, because only Rf's femtoamperes hold the outputs' difference at DC and rounding moves it from one iteration to the next, so the benches solve at reltol 1e-2, and the outputs' difference of the solution (77 mV at tt) is printed beside the figures. At slow_cold Newton from the nodesets still goes to NaN even at reltol 1e-2, so rows cv_phase_margin, cmfb_phase_margin and noise have no value there.

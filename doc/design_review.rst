@@ -88,7 +88,7 @@ The first circuit showed three faults that the plan had not foreseen: the input 
      - The input pair's gate leakage flows into summing nodes that only Rf holds. Rf cannot carry it, so the summing nodes creep up and the amplifier locks dead about 12 ms after the reset opens. An Rf that could carry it would be too low for Rf·Cf of 1 ms.
      - serious
      - The input common-mode servo icmfb senses the tail against a replica, and two current-limited, degenerated sinks take the common-mode part of the leakage from sp and sn. Rf carries only the differential part.
-     - Rows hold_sum_cm, hold_sum_dm, hold_out_cm and hold_out_dm (every corner, 8 seeds at tt), icmfb_phase_margin, pseudo_res_tau, startup and servo_offset at every corner.
+     - Rows hold_corners_sum_cm, hold_corners_sum_dm, hold_corners_out_cm and hold_corners_out_dm at every corner, rows hold_sum_cm, hold_sum_dm, hold_out_cm and hold_out_dm over 8 seeds at tt, and icmfb_phase_margin, pseudo_res_tau, startup and servo_offset at every corner. The outputs' drift over seeds is still open, because the servo has no differential part (design notes).
    * - R10
      - The three-sample sampler weights its samples by their own stray capacitance, so about a fifth of a constant output level reaches the comparator. At fast_hot row trim read ±605 aF at ±20 %.
      - serious
@@ -103,7 +103,7 @@ The first circuit showed three faults that the plan had not foreseen: the input 
      - With a two-sample sampler, a reset released in the high phase leaves the untrimmed step as a baseline that relaxes through Rf for the whole calibration, about 350 aF at Rf·Cf = 1 ms.
      - serious
      - The Cf reset also closes for one clock in every calibration frame (R12 to R13, plates at vss), never after done.
-     - Row trim_reset_high (reset released in the high phase at fast_hot), the controller's directed test (row ctrl_directed), and the recalibration target, recorded in the crossings record.
+     - Row trim_reset_high (reset released in the high phase at fast_hot), the controller's directed test (row ctrl_directed), and the recalibration at every corner, recorded with the crossings.
    * - R13
      - While a Cf reset is closed, the CMFB and the servo set the same node. An offset of a few mV between their targets winds up exponential sinks, which pull up to 0.4 pC from each summing node when the reset opens.
      - serious

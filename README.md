@@ -68,6 +68,13 @@ Figures of the .ci/run on a fresh clone of commit ebec1ff with an empty HOME on 
 | comparator: comparator_offset_extracted, input offset sigma of the extracted comparator | ≤ 3 mV | 4 of 30 runs gave no value: at tt sample 13, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00014454, timestep = 2.5e-20: trouble with node "ib", run simulation(s) aborted and 1 more |  | not measured, pending |
 <!-- end of results -->
 
+## Benchmarks
+
+CI aims at 30 minutes on 8 cores. Most of its time goes to the 44 whole-channel calibrations, each about 0.9 ms of the channel with the controller in d_cosim, and to the 11 hold runs of 50 ms.
+
+<!-- benchmarks: written by scripts/benchmarks.py from time -p outputs -->
+<!-- end of benchmarks -->
+
 ## Using it
 
 You need the IHP SG13G2 kit under `PDK_ROOT`, and ngspice 45 with d_cosim, xschem, Magic, KLayout, Netgen, Verilator, Icarus Verilog, Python 3 and GNU make on `PATH`, and the `signoff` command.
@@ -77,8 +84,8 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, and ngspice 45 with d_cosim, xsche
 | `make calib` | builds the netlists, the layout and the controller library, then runs a whole-channel calibration at the typical corner at imbalances -0.2, 0 and +0.2 |
 | `make test` | what CI runs: RTL and measurement tests, the pending list, then `signoff run` on every configuration in signoff/ |
 | `make sim BENCH=gain CORNER=slow_cold` | one bench at one corner while designing |
-| `make crossings` | the shortest bench of each block at the crossings of the ranges, outside CI |
-| `make recalibration` | a calibration with en raised 5 ms after the reset opens, at every corner, outside CI |
+| `make crossings JOBS=4` | the shortest bench of each block at the crossings of the ranges, outside CI, recorded in doc/crossings.rst |
+| `make recalibration JOBS=4` | a calibration with en raised 5 ms after the reset opens, at every corner, outside CI, recorded in doc/crossings.rst |
 | `make layout-picture` | redraws doc/comparator_layout.png from the comparator's GDS |
 
 `.ci/run` installs what it needs, checks the chip tools and the kit, and calls `make test`.
