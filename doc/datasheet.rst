@@ -80,9 +80,9 @@ Characteristics
 
 Every figure below is from the schematic with estimated wire loads unless its last column says extracted, at the corners tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, wcs passives) and fast_hot (ff, 1.32 V, 70 °C, bcs passives). Where a row has mismatch seeds, the range covers them. The noise figures are estimates from .noise, because transient runs are noiseless.
 
-.. results: written by scripts/results.py from the spec/values.csv of the .ci/run on a fresh clone of commit ebec1ff with an empty HOME on 2026-12-21, 49 min 21 s on 8 cores, which ended SIGNOFF OPEN for both configurations
+.. results: written by scripts/results.py from the spec/values.csv of the .ci/run on a fresh clone of commit 8124918 with an empty HOME on 2026-12-21, 41 min 4 s on 8 cores, which ended SIGNOFF OPEN for both configurations
 
-Figures of the .ci/run on a fresh clone of commit ebec1ff with an empty HOME on 2026-12-21, 49 min 21 s on 8 cores, which ended SIGNOFF OPEN for both configurations.
+Figures of the .ci/run on a fresh clone of commit 8124918 with an empty HOME on 2026-12-21, 41 min 4 s on 8 cores, which ended SIGNOFF OPEN for both configurations.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +94,7 @@ Figures of the .ci/run on a fresh clone of commit ebec1ff with an empty HOME on 
      - Unit
      - From
    * - residual offset after calibration, referred to the sensor (trim_tt)
-     - -81.12 to 77.59
+     - -35.51 to 32.61
      - 
      - 
      - aF
@@ -106,9 +106,9 @@ Figures of the .ci/run on a fresh clone of commit ebec1ff with an empty HOME on 
      - periods
      - schematic
    * - residual offset after calibration, referred to the sensor (trim)
-     - -81.12 to 77.59
-     - -40.27 to 30.99
-     - -31.26 to 34.10
+     - -35.51 to 32.61
+     - -42.28 to 42.36
+     - -11.80 to 31.03
      - aF
      - schematic
    * - modulation periods from enable to done (trim_time)
@@ -118,7 +118,7 @@ Figures of the .ci/run on a fresh clone of commit ebec1ff with an empty HOME on 
      - periods
      - schematic
    * - worst residual offset over fixed mismatch seeds, with the extracted comparator (trim_mismatch)
-     - -400.7 to 244.7
+     - -418.6 to 246.3
      - 
      - 
      - aF
@@ -130,9 +130,9 @@ Figures of the .ci/run on a fresh clone of commit ebec1ff with an empty HOME on 
      - mV
      - schematic
    * - C/V gain after trim (cv_gain)
-     - 25.81
+     - 25.78
      - 23.57
-     - 28.33
+     - 28.36
      - uV/aF
      - schematic
    * - charge-amplifier loop, loaded by the comparator and trim network (cv_phase_margin)
@@ -148,31 +148,31 @@ Figures of the .ci/run on a fresh clone of commit ebec1ff with an empty HOME on 
      - degrees
      - no figure
    * - DAC buffer in unity gain, driving its trim plates (buffer_phase_margin)
-     - 86.39
-     - 107.4
-     - 67.30
+     - 89.53
+     - 105.1
+     - 74.53
      - degrees
      - schematic
    * - power-on settling of the summing nodes and output common mode, from a supply ramp with rst_n low for 20 us (startup)
-     - 70.30
-     - 13.27
-     - 212.2
+     - 70.71
+     - 13.28
+     - 212.4
      - us
      - schematic
    * - input-referred noise at 25 kHz, estimated from .noise (noise)
-     - 
+     - 0.0695
      - 
      - 
      - aF/rtHz
-     - no figure
+     - schematic
    * - power after calibration (power)
-     - 13.76 to 14.59
+     - 14.07 to 15.03
      - 
      - 
      - uW
      - schematic
    * - supply current after calibration (supply_current)
-     - 12.70 to 14.36
+     - 12.95 to 14.88
      - 
      - 
      - uA
@@ -233,8 +233,8 @@ Figures of the .ci/run on a fresh clone of commit ebec1ff with an empty HOME on 
      - schematic
    * - feedback time constant Rf Cf after reset, from the relaxation of a charge step (pseudo_res_tau)
      - 50.00
-     - 50.00
-     - 1.443
+     - -46.01
+     - 1.451
      - ms
      - schematic
    * - rms noise of one two-sample decision, estimated from .noise with kT/C of both sampling capacitors, referred to the sensor (decision_noise)
@@ -244,59 +244,59 @@ Figures of the .ci/run on a fresh clone of commit ebec1ff with an empty HOME on 
      - aF
      - no figure
    * - residual at small imbalances and just above a coarse threshold (trim_small)
-     - 
-     - 
-     - 
+     - -25.33 to 25.19
+     - -39.11 to 39.26
+     - -59.39 to 16.23
      - aF
-     - no figure
+     - schematic
    * - residual with the power-on reset released in the high excitation phase (trim_reset_high)
      - 
      - 
-     - -31.29 to 31.44
+     - -11.80 to 11.84
      - aF
      - schematic
    * - DAC buffer output less its ladder voltage at the lowest codes in use and at full scale, coarse (fine = 0) and fine range with its half step (fine = 1) (buffer_error)
-     - 0.0446 to 0.1703
-     - 0.0799 to 0.1476
-     - -0.1284 to 0.1742
+     - -0.2940 to -0.2023
+     - -0.0438 to 0.0187
+     - -0.6751 to -0.5361
      - mV
      - schematic
    * - fine DAC buffer output less its ladder voltage at the half step alone, 7.8 mV, the lowest level that a fine plate carries (buffer_error_half)
-     - 0.2219
-     - 0.1777
-     - 0.2648
+     - -0.1594
+     - 0.0497
+     - -0.4681
      - mV
      - schematic
    * - DAC buffer output at code 0, both ranges (buffer_floor)
-     - 0.2219 to 0.6159
-     - 0.1777 to 0.6240
-     - 0.2648 to 0.8202
+     - -0.1594 to 0.5968
+     - 0.0497 to 0.8266
+     - -0.4681 to 0.5313
      - mV
      - schematic
    * - least drain-source voltage above saturation over the buffer's devices at full scale, both ranges (buffer_headroom)
-     - -23.11 to -23.10
-     - -13.19 to -13.18
-     - -36.46 to -36.43
+     - 28.92 to 28.93
+     - 35.68 to 35.72
+     - 15.02 to 15.03
      - mV
      - schematic
    * - DAC buffer in unity gain at the lowest coarse code, each range with its own plate (buffer_phase_margin_low)
-     - 86.25 to 86.33
-     - 92.17 to 95.94
-     - 79.52 to 82.19
+     - 87.86 to 88.11
+     - 92.11 to 95.10
+     - 82.90 to 84.86
      - degrees
      - schematic
    * - fine DAC buffer in unity gain at full scale, driving its own C2 plate (buffer_phase_margin_fine)
-     - 88.21
-     - 109.5
-     - 69.02
+     - 90.66
+     - 106.3
+     - 75.62
      - degrees
      - schematic
    * - follower that sets the sampler's reference vcmc, loaded by the sampler with its reset closed (vcmc_phase_margin)
-     - 
-     - 
-     - 
+     - 88.94
+     - 89.37
+     - 88.80
      - degrees
-     - no figure
+     - schematic
    * - drift of the summing nodes' common mode from 1 ms to 50 ms after the reset opens, excitation running; 3 mV moves the input pair's gate leakage by under 4 % (hold_sum_cm)
      - -0.8033 to 0.0318
      - 
@@ -321,6 +321,30 @@ Figures of the .ci/run on a fresh clone of commit ebec1ff with an empty HOME on 
      - 
      - mV
      - schematic
+   * - drift of the summing nodes' common mode from 1 ms to 50 ms after the reset opens, at every corner without mismatch (hold_corners_sum_cm)
+     - 0.0077
+     - 0.0111
+     - -0.0005
+     - mV
+     - schematic
+   * - drift of the summing nodes' difference from 1 ms to 50 ms after the reset opens, at every corner without mismatch (hold_corners_sum_dm)
+     - 0.00087
+     - -0.00097
+     - -4.3e-05
+     - mV
+     - schematic
+   * - drift of the outputs' common mode from 1 ms to 50 ms after the reset opens, at every corner without mismatch (hold_corners_out_cm)
+     - 0.0002
+     - 0.0001
+     - 0.0017
+     - mV
+     - schematic
+   * - drift of outn - outp from 1 ms to 50 ms after the reset opens, at every corner without mismatch (hold_corners_out_dm)
+     - 3.013
+     - -3.045
+     - -0.1277
+     - mV
+     - schematic
    * - input common-mode servo loop, operating point from a power-up through the reset (icmfb_phase_margin)
      - 
      - 
@@ -328,13 +352,13 @@ Figures of the .ci/run on a fresh clone of commit ebec1ff with an empty HOME on 
      - degrees
      - no figure
    * - power-on settling with the servo's target 10 mV either side of the CMFB's, and with mismatch (startup_targets)
-     - 13.50 to 613.6
+     - 13.41 to 611.3
      - 
      - 
      - us
      - schematic
    * - summing nodes' common mode 100 us after power-on less its settled level, servo target at vcm and 10 mV either side; the sinks must not pull charge from the summing nodes when the reset opens (startup_sum_cm)
-     - -25.25 to 1.650
+     - -25.30 to 1.784
      - 
      - 
      - mV

@@ -33,6 +33,8 @@ def main():
     parser.add_argument("--ci-run", required=True, help="name of that run")
     parser.add_argument("--calibration", required=True, help="time -p output of one calibration's ngspice run")
     parser.add_argument("--calibration-run", required=True, help="name of that run")
+    parser.add_argument("--calibration-niced", action="store_true",
+                        help="the calibration ran at low priority, so its wall time is left out")
     parser.add_argument("--cores", type=int, required=True)
     parser.add_argument("--readme", default="README.md")
     arguments = parser.parse_args()
@@ -40,12 +42,14 @@ def main():
     ci = times(arguments.ci)
     calibration = times(arguments.calibration)
     print(f"reading {arguments.ci} and {arguments.calibration}", file=sys.stderr)
+    calibration_wall = ("not kept, because it ran at low priority beside other jobs" if arguments.calibration_niced
+                        else minutes(calibration["real"]))
     body = "\n".join([
         "| what | run | wall time | CPU time |",
         "|---|---|---|---|",
         f"| .ci/run on {arguments.cores} cores | {arguments.ci_run} | {minutes(ci['real'])} | "
         f"{minutes(ci['user'] + ci['sys'])} |",
-        f"| one calibration on one core | {arguments.calibration_run} | {minutes(calibration['real'])} | "
+        f"| one calibration on one core | {arguments.calibration_run} | {calibration_wall} | "
         f"{minutes(calibration['user'] + calibration['sys'])} |",
     ])
     path = pathlib.Path(arguments.readme)

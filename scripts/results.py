@@ -73,6 +73,16 @@ def within(row, number):
     return ("min" not in row or number >= row["min"]) and ("max" not in row or number <= row["max"])
 
 
+def margin(row, number):
+    """Distance of a figure inside its nearest limit, negative outside."""
+    distances = []
+    if "min" in row:
+        distances.append(number - row["min"])
+    if "max" in row:
+        distances.append(row["max"] - number)
+    return min(distances) if distances else 0.0
+
+
 def statistic(row, samples):
     numbers = [number for number, *_ in samples]
     kind = row.get("statistic")
@@ -132,9 +142,7 @@ def table(configs, values_dir, pending):
                     low = min(samples)
                     high = max(samples)
                     failing = [sample for sample in samples if not within(row, sample[0])]
-                    worst = failing[0] if failing else (high if "max" in row else low)
-                    if failing:
-                        worst = max(failing, key=lambda sample: abs(sample[0]))
+                    worst = min(samples, key=lambda sample: margin(row, sample[0]))
                     span = figure(low[0]) if low[0] == high[0] else f"{figure(low[0])} to {figure(high[0])}"
                     result = f"{span} ({len(samples)} runs), worst {figure(worst[0])} at {worst[1]}"
                     state = "missed" if failing else "met"

@@ -18,51 +18,55 @@ Wenlock-trim is a self-calibrating readout channel for a capacitive MEMS acceler
 The project's sign-off is the `signoff` command, installed on the machine and not part of this repository. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI prints. Every figure below comes from the schematic unless its From column says extracted. Transient runs are noiseless, so the noise figures are estimates from `.noise`. The table is written by `scripts/results.py` from the run's spec/values.csv.
 
 <!-- results: written by scripts/results.py from the run's spec/values.csv -->
-Figures of the .ci/run on a fresh clone of commit ebec1ff with an empty HOME on 2026-12-21, 49 min 21 s on 8 cores, which ended SIGNOFF OPEN for both configurations.
+Figures of the .ci/run on a fresh clone of commit 8124918 with an empty HOME on 2026-12-21, 41 min 4 s on 8 cores, which ended SIGNOFF OPEN for both configurations.
 
 | Row | Limit | Result | From | Status |
 |---|---|---|---|---|
-| wenlock: trim_tt, residual offset after calibration, referred to the sensor | -150 to 150 aF | -81.12 to 77.59 (3 runs), worst 77.59 at tt imbalance=0.2 | schematic | met |
-| wenlock: trim_time_tt, modulation periods from enable to done | ≤ 16 periods | 11.84 (3 runs), worst 11.84 at tt imbalance=0.2 | schematic | met |
-| wenlock: trim, residual offset after calibration, referred to the sensor | -150 to 150 aF | -81.12 to 77.59 (9 runs), worst 77.59 at tt imbalance=0.2 | schematic | met |
-| wenlock: trim_time, modulation periods from enable to done | ≤ 16 periods | 11.84 (9 runs), worst 11.84 at tt imbalance=0.2 | schematic | met |
-| wenlock: trim_mismatch, worst residual offset over fixed mismatch seeds, with the extracted comparator | -500 to 500 aF | -400.7 to 244.7 (24 runs), worst 244.7 at tt imbalance=0.2 sample 8 | schematic | met |
+| wenlock: trim_tt, residual offset after calibration, referred to the sensor | -150 to 150 aF | -35.51 to 32.61 (3 runs), worst -35.51 at tt imbalance=0 | schematic | met |
+| wenlock: trim_time_tt, modulation periods from enable to done | ≤ 16 periods | 11.84 (3 runs), worst 11.84 at tt imbalance=-0.2 | schematic | met |
+| wenlock: trim, residual offset after calibration, referred to the sensor | -150 to 150 aF | -42.28 to 42.36 (9 runs), worst 42.36 at slow_cold imbalance=0.2 | schematic | met |
+| wenlock: trim_time, modulation periods from enable to done | ≤ 16 periods | 11.84 (9 runs), worst 11.84 at tt imbalance=-0.2 | schematic | met |
+| wenlock: trim_mismatch, worst residual offset over fixed mismatch seeds, with the extracted comparator | -500 to 500 aF | -418.6 to 246.3 (24 runs), worst -418.6 at tt imbalance=-0.2 sample 5 | schematic | met |
 | wenlock: comparator_offset, input offset sigma of the extracted comparator | ≤ 3 mV | 2.447 (tt, sigma of 30 samples) | schematic | met |
-| wenlock: cv_gain, C/V gain after trim | 20 to 32 uV/aF | 23.57 to 28.33 (3 runs), worst 28.33 at fast_hot | schematic | met |
-| wenlock: cv_phase_margin, charge-amplifier loop, loaded by the comparator and trim network | ≥ 60 degrees | 2 of 3 runs gave no value: at slow_cold, ngspice: Simulation interrupted due to error!, ERROR: fatal error in ngspice, exit(1) |  | not measured, pending |
-| wenlock: cmfb_phase_margin, common-mode feedback loop of the charge amplifier | ≥ 45 degrees | 3 of 3 runs gave no value: at tt, no line 'pm_deg = number' was printed (only: sum_error_mv, dc_gain_db, unity_hz, phase_unity) |  | not measured, pending |
-| wenlock: buffer_phase_margin, DAC buffer in unity gain, driving its trim plates | ≥ 45 degrees | 67.30 to 107.4 (3 runs), worst 67.30 at fast_hot | schematic | met |
-| wenlock: startup, power-on settling of the summing nodes and output common mode, from a supply ramp with rst_n low for 20 us | ≤ 100 us | 13.27 to 212.2 (3 runs), worst 212.2 at fast_hot | schematic | missed, pending |
-| wenlock: noise, input-referred noise at 25 kHz, estimated from .noise | ≤ 0.06 aF/rtHz | 1 of 1 runs gave no value: at tt, ngspice: Simulation interrupted due to error!, ERROR: fatal error in ngspice, exit(1) |  | not measured, pending |
-| wenlock: power, power after calibration | ≤ 45 uW | 13.76 to 14.59 (3 runs), worst 14.59 at tt imbalance=-0.2 | schematic | met |
-| wenlock: supply_current, supply current after calibration | ≤ 15 uA | 12.70 to 14.36 (3 runs), worst 14.36 at tt imbalance=0.2 | schematic | stretch, met |
+| wenlock: cv_gain, C/V gain after trim | 20 to 32 uV/aF | 23.57 to 28.36 (3 runs), worst 23.57 at slow_cold | schematic | met |
+| wenlock: cv_phase_margin, charge-amplifier loop, loaded by the comparator and trim network | ≥ 60 degrees | 2 of 3 runs gave no value: at fast_hot, no line 'pm_deg = number' was printed (only: sum_error_mv, out_dm_mv, dc_gain_db, unity_hz, phase_unity) |  | not measured, pending |
+| wenlock: cmfb_phase_margin, common-mode feedback loop of the charge amplifier | ≥ 45 degrees | 2 of 3 runs gave no value: at fast_hot, no line 'pm_deg = number' was printed (only: sum_error_mv, out_dm_mv, dc_gain_db, unity_hz, phase_unity) |  | not measured, pending |
+| wenlock: buffer_phase_margin, DAC buffer in unity gain, driving its trim plates | ≥ 45 degrees | 74.53 to 105.1 (3 runs), worst 74.53 at fast_hot | schematic | met |
+| wenlock: startup, power-on settling of the summing nodes and output common mode, from a supply ramp with rst_n low for 20 us | ≤ 100 us | 13.28 to 212.4 (3 runs), worst 212.4 at fast_hot | schematic | missed, pending |
+| wenlock: noise, input-referred noise at 25 kHz, estimated from .noise | ≤ 0.06 aF/rtHz | 0.0695 (1 runs), worst 0.0695 at tt | schematic | missed, pending |
+| wenlock: power, power after calibration | ≤ 45 uW | 14.07 to 15.03 (3 runs), worst 15.03 at tt imbalance=-0.2 | schematic | met |
+| wenlock: supply_current, supply current after calibration | ≤ 15 uA | 12.95 to 14.88 (3 runs), worst 14.88 at tt imbalance=-0.2 | schematic | stretch, met |
 | wenlock: model_agreement, residual offset of the real-number model against the transistors | ≤ 100 aF | there is no [[bench]] named model yet |  | not measured, pending |
 | wenlock: logic_bench, self-checking controller bench around the model | ≤ 0 failures | there is no [[bench]] named logic yet |  | not measured, pending |
 | wenlock: logic_reset, controller outputs unknown after reset, in Icarus | ≤ 0 outputs | there is no [[bench]] named logic yet |  | not measured, pending |
 | wenlock: flow_route, routing and DRC violations of the controller's stock OpenROAD flow | ≤ 0 violations | there is no [[bench]] named flow yet |  | not measured, pending |
 | wenlock: flow_setup, worst setup slack at the slow and fast corners with a 5% derate | ≥ 0 ns | there is no [[bench]] named flow yet |  | not measured, pending |
 | wenlock: flow_hold, worst hold slack at the slow and fast corners with a 5% derate | ≥ 0 ns | there is no [[bench]] named flow yet |  | not measured, pending |
-| wenlock: cds_gain, two-sample gain C/(C + Cp) of the sampler, (fa - fb) over V_hi - V_lo of outn - outp; above 1 the measurement is wrong | 0.9 to 1 | 0.9126 to 0.9302 (3 runs), worst 0.9302 at slow_cold | schematic | met |
+| wenlock: cds_gain, two-sample gain C/(C + Cp) of the sampler, (fa - fb) over V_hi - V_lo of outn - outp; above 1 the measurement is wrong | 0.9 to 1 | 0.9126 to 0.9302 (3 runs), worst 0.9126 at fast_hot | schematic | met |
 | wenlock: cds_sign, wrong decisions of sampler and comparator at steps of +-0.1 V and +-0.76 V, and at +0.1 V right after -0.76 V | ≤ 0 decisions | 0 (3 runs), worst 0 at tt | schematic | met |
 | wenlock: cds_baseline, share of a constant differential level on the outputs that reaches the comparator, between two frames with the same drift; 4 % of 100 mV is one fine step | ≤ 0.04 | 5.6e-16 to 5e-07 (3 runs), worst 5e-07 at fast_hot | schematic | met |
-| wenlock: pseudo_res_tau, feedback time constant Rf Cf after reset, from the relaxation of a charge step | ≥ 1 ms | 1.443 to 50.00 (3 runs), worst 1.443 at fast_hot | schematic | met |
-| wenlock: decision_noise, rms noise of one two-sample decision, estimated from .noise with kT/C of both sampling capacitors, referred to the sensor | ≤ 15 aF | 3 of 3 runs gave no value: at fast_hot, no line 'decision_noise_af = number' was printed (only: sum_error_mv) |  | not measured, pending |
-| wenlock: trim_small, residual at small imbalances and just above a coarse threshold | -150 to 150 aF | 1 of 9 runs gave no value: at tt imbalance=0.02, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000333278, timestep = 1.25e-18: trouble with node "vref", run simulation(s) aborted and 1 more |  | not measured, pending |
-| wenlock: trim_reset_high, residual with the power-on reset released in the high excitation phase | -150 to 150 aF | -31.29 to 31.44 (2 runs), worst 31.44 at fast_hot imbalance=-0.2 reset_at=31.25u | schematic | met |
-| wenlock: buffer_error, DAC buffer output less its ladder voltage at the lowest codes in use and at full scale, coarse (fine = 0) and fine range with its half step (fine = 1) | -1 to 1 mV | -0.1284 to 0.1742 (18 runs), worst 0.1742 at fast_hot code=1 fine=0 | schematic | met |
-| wenlock: buffer_error_half, fine DAC buffer output less its ladder voltage at the half step alone, 7.8 mV, the lowest level that a fine plate carries | -1 to 1 mV | 0.1777 to 0.2648 (3 runs), worst 0.2648 at fast_hot code=0 fine=1 | schematic | met |
-| wenlock: buffer_floor, DAC buffer output at code 0, both ranges | ≤ 5 mV | 0.1777 to 0.8202 (6 runs), worst 0.8202 at fast_hot code=0 fine=0 | schematic | met |
-| wenlock: buffer_headroom, least drain-source voltage above saturation over the buffer's devices at full scale, both ranges | ≥ 0 mV | -36.46 to -13.18 (6 runs), worst -36.46 at fast_hot code=31 fine=1 | schematic | missed, pending |
-| wenlock: buffer_phase_margin_low, DAC buffer in unity gain at the lowest coarse code, each range with its own plate | ≥ 45 degrees | 79.52 to 95.94 (6 runs), worst 79.52 at fast_hot code=1 fine=1 | schematic | met |
-| wenlock: buffer_phase_margin_fine, fine DAC buffer in unity gain at full scale, driving its own C2 plate | ≥ 45 degrees | 69.02 to 109.5 (3 runs), worst 69.02 at fast_hot code=31 fine=1 | schematic | met |
-| wenlock: vcmc_phase_margin, follower that sets the sampler's reference vcmc, loaded by the sampler with its reset closed | ≥ 45 degrees | 3 of 3 runs gave no value: at tt reset=1, ngspice: Too many parameters for subcircuit type "bias" (instance: xxbias), Simulation interrupted due to error! and 1 more |  | not measured, pending |
-| wenlock: hold_sum_cm, drift of the summing nodes' common mode from 1 ms to 50 ms after the reset opens, excitation running; 3 mV moves the input pair's gate leakage by under 4 % | -3 to 3 mV | -0.8033 to 0.0318 (8 runs), worst 0.0318 at tt sample 7 | schematic | met |
-| wenlock: hold_sum_dm, drift of the summing nodes' difference from 1 ms to 50 ms after the reset opens | -3 to 3 mV | -2.426 to 1.666 (8 runs), worst 1.666 at tt sample 6 | schematic | met |
+| wenlock: pseudo_res_tau, feedback time constant Rf Cf after reset, from the relaxation of a charge step | ≥ 1 ms | -46.01 to 50.00 (3 runs), worst -46.01 at slow_cold | schematic | missed, pending |
+| wenlock: decision_noise, rms noise of one two-sample decision, estimated from .noise with kT/C of both sampling capacitors, referred to the sensor | ≤ 15 aF | 2 of 3 runs gave no value: at fast_hot, no line 'decision_noise_af = number' was printed (only: sum_error_mv, out_dm_mv) |  | not measured, pending |
+| wenlock: trim_small, residual at small imbalances and just above a coarse threshold | -150 to 150 aF | -59.39 to 39.26 (9 runs), worst -59.39 at fast_hot imbalance=0.0836 | schematic | met |
+| wenlock: trim_reset_high, residual with the power-on reset released in the high excitation phase | -150 to 150 aF | -11.80 to 11.84 (2 runs), worst 11.84 at fast_hot imbalance=0.2 reset_at=31.25u | schematic | met |
+| wenlock: buffer_error, DAC buffer output less its ladder voltage at the lowest codes in use and at full scale, coarse (fine = 0) and fine range with its half step (fine = 1) | -1 to 1 mV | -0.6751 to 0.0187 (18 runs), worst -0.6751 at fast_hot code=31 fine=1 | schematic | met |
+| wenlock: buffer_error_half, fine DAC buffer output less its ladder voltage at the half step alone, 7.8 mV, the lowest level that a fine plate carries | -1 to 1 mV | -0.4681 to 0.0497 (3 runs), worst -0.4681 at fast_hot code=0 fine=1 | schematic | met |
+| wenlock: buffer_floor, DAC buffer output at code 0, both ranges | ≤ 5 mV | -0.4681 to 0.8266 (6 runs), worst 0.8266 at slow_cold code=0 fine=0 | schematic | met |
+| wenlock: buffer_headroom, least drain-source voltage above saturation over the buffer's devices at full scale, both ranges | ≥ 0 mV | 15.02 to 35.72 (6 runs), worst 15.02 at fast_hot code=31 fine=1 | schematic | met |
+| wenlock: buffer_phase_margin_low, DAC buffer in unity gain at the lowest coarse code, each range with its own plate | ≥ 45 degrees | 82.90 to 95.10 (6 runs), worst 82.90 at fast_hot code=1 fine=1 | schematic | met |
+| wenlock: buffer_phase_margin_fine, fine DAC buffer in unity gain at full scale, driving its own C2 plate | ≥ 45 degrees | 75.62 to 106.3 (3 runs), worst 75.62 at fast_hot code=31 fine=1 | schematic | met |
+| wenlock: vcmc_phase_margin, follower that sets the sampler's reference vcmc, loaded by the sampler with its reset closed | ≥ 45 degrees | 88.80 to 89.37 (3 runs), worst 88.80 at fast_hot reset=1 | schematic | met |
+| wenlock: hold_sum_cm, drift of the summing nodes' common mode from 1 ms to 50 ms after the reset opens, excitation running; 3 mV moves the input pair's gate leakage by under 4 % | -3 to 3 mV | -0.8033 to 0.0318 (8 runs), worst -0.8033 at tt sample 4 | schematic | met |
+| wenlock: hold_sum_dm, drift of the summing nodes' difference from 1 ms to 50 ms after the reset opens | -3 to 3 mV | -2.426 to 1.666 (8 runs), worst -2.426 at tt sample 4 | schematic | met |
 | wenlock: hold_out_cm, drift of the outputs' common mode from 1 ms to 50 ms after the reset opens | -3 to 3 mV | -150.2 to 15.13 (8 runs), worst -150.2 at tt sample 5 | schematic | missed, pending |
 | wenlock: hold_out_dm, drift of outn - outp from 1 ms to 50 ms after the reset opens; 5 mV is 2.5 % of the 0.2 V swing a side and the differential leakage that Rf carries | -5 to 5 mV | -671.2 to 688.0 (8 runs), worst 688.0 at tt sample 6 | schematic | missed, pending |
-| wenlock: icmfb_phase_margin, input common-mode servo loop, operating point from a power-up through the reset | ≥ 45 degrees | 2 of 3 runs gave no value: at fast_hot, no line 'pm_deg = number' was printed (only: sum_error_mv, dc_gain_db, unity_hz, phase_unity) |  | not measured, pending |
-| wenlock: startup_targets, power-on settling with the servo's target 10 mV either side of the CMFB's, and with mismatch | ≤ 100 us | 13.50 to 613.6 (16 runs), worst 613.6 at tt target_offset=0.01 sample 6 | schematic | missed, pending |
-| wenlock: startup_sum_cm, summing nodes' common mode 100 us after power-on less its settled level, servo target at vcm and 10 mV either side; the sinks must not pull charge from the summing nodes when the reset opens | -5 to 5 mV | -25.25 to 1.650 (24 runs), worst -25.25 at tt target_offset=0.01 sample 6 | schematic | missed, pending |
+| wenlock: hold_corners_sum_cm, drift of the summing nodes' common mode from 1 ms to 50 ms after the reset opens, at every corner without mismatch | -3 to 3 mV | -0.0005 to 0.0111 (3 runs), worst 0.0111 at slow_cold | schematic | met |
+| wenlock: hold_corners_sum_dm, drift of the summing nodes' difference from 1 ms to 50 ms after the reset opens, at every corner without mismatch | -3 to 3 mV | -0.00097 to 0.00087 (3 runs), worst -0.00097 at slow_cold | schematic | met |
+| wenlock: hold_corners_out_cm, drift of the outputs' common mode from 1 ms to 50 ms after the reset opens, at every corner without mismatch | -3 to 3 mV | 0.0001 to 0.0017 (3 runs), worst 0.0017 at fast_hot | schematic | met |
+| wenlock: hold_corners_out_dm, drift of outn - outp from 1 ms to 50 ms after the reset opens, at every corner without mismatch | -5 to 5 mV | -3.045 to 3.013 (3 runs), worst -3.045 at slow_cold | schematic | met |
+| wenlock: icmfb_phase_margin, input common-mode servo loop, operating point from a power-up through the reset | ≥ 45 degrees | 2 of 3 runs gave no value: at fast_hot, no line 'pm_deg = number' was printed (only: sum_error_mv, out_dm_mv, dc_gain_db, unity_hz, phase_unity) |  | not measured, pending |
+| wenlock: startup_targets, power-on settling with the servo's target 10 mV either side of the CMFB's, and with mismatch | ≤ 100 us | 13.41 to 611.3 (16 runs), worst 611.3 at tt target_offset=0.01 sample 1 | schematic | missed, pending |
+| wenlock: startup_sum_cm, summing nodes' common mode 100 us after power-on less its settled level, servo target at vcm and 10 mV either side; the sinks must not pull charge from the summing nodes when the reset opens | -5 to 5 mV | -25.30 to 1.784 (24 runs), worst -25.30 at tt target_offset=0 sample 6 | schematic | missed, pending |
 | wenlock: servo_offset, settled summing-node common mode less the output common mode; 30 mV puts 7.5 mV across each of the four Rf stages, which lowers Rf by under 3 % | -30 to 30 mV | -1.524 to 35.95 (3 runs), worst 35.95 at fast_hot | schematic | missed, pending |
 | wenlock: ctrl_directed, controller's directed test: search, enable at every phase, every event at its own edge, Cf reset only during calibration, enable dropped twice, reset mid-search, mod stopped while arming and running, half-step rules | ≤ 0 failures | 0 (1 runs), worst 0 at tt | configured | met |
 | comparator: comparator_offset_extracted, input offset sigma of the extracted comparator | ≤ 3 mV | 4 of 30 runs gave no value: at tt sample 13, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00014454, timestep = 2.5e-20: trouble with node "ib", run simulation(s) aborted and 1 more |  | not measured, pending |
@@ -73,6 +77,10 @@ Figures of the .ci/run on a fresh clone of commit ebec1ff with an empty HOME on 
 CI aims at 30 minutes on 8 cores. Most of its time goes to the 44 whole-channel calibrations, each about 0.9 ms of the channel with the controller in d_cosim, and to the 11 hold runs of 50 ms.
 
 <!-- benchmarks: written by scripts/benchmarks.py from time -p outputs -->
+| what | run | wall time | CPU time |
+|---|---|---|---|
+| .ci/run on 8 cores | the .ci/run of commit 8124918 above | 41 min 4 s | 307 min 9 s |
+| one calibration on one core | calib at tt, imbalance +0.2, the deck of the .ci/run of commit 348aa96, whose circuit 8124918 keeps | not kept, because it ran at low priority beside other jobs | 4 min 30 s |
 <!-- end of benchmarks -->
 
 ## Using it
