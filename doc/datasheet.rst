@@ -80,9 +80,9 @@ Characteristics
 
 Every figure below is from the schematic with estimated wire loads unless its last column says extracted, at the corners tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, wcs passives) and fast_hot (ff, 1.32 V, 70 °C, bcs passives). Where a row has mismatch seeds, the range covers them. The noise figures are estimates from .noise, because transient runs are noiseless.
 
-.. results: written by scripts/results.py from the spec/values.csv of the .ci/run on a fresh clone of commit 8124918 with an empty HOME on 2026-12-21, 41 min 4 s on 8 cores, which ended SIGNOFF OPEN for both configurations
+.. results: written by scripts/results.py from the spec/values.csv of the .ci/run on a fresh clone of commit 8296713 with an empty HOME on 2026-12-21, 45 min 23 s on 8 cores, which ended SIGNOFF OPEN for both configurations
 
-Figures of the .ci/run on a fresh clone of commit 8124918 with an empty HOME on 2026-12-21, 41 min 4 s on 8 cores, which ended SIGNOFF OPEN for both configurations.
+Figures of the .ci/run on a fresh clone of commit 8296713 with an empty HOME on 2026-12-21, 45 min 23 s on 8 cores, which ended SIGNOFF OPEN for both configurations.
 
 .. list-table::
    :header-rows: 1

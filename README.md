@@ -18,7 +18,7 @@ Wenlock-trim is a self-calibrating readout channel for a capacitive MEMS acceler
 The project's sign-off is the `signoff` command, installed on the machine and not part of this repository. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI prints. Every figure below comes from the schematic unless its From column says extracted. Transient runs are noiseless, so the noise figures are estimates from `.noise`. The table is written by `scripts/results.py` from the run's spec/values.csv.
 
 <!-- results: written by scripts/results.py from the run's spec/values.csv -->
-Figures of the .ci/run on a fresh clone of commit 8124918 with an empty HOME on 2026-12-21, 41 min 4 s on 8 cores, which ended SIGNOFF OPEN for both configurations.
+Figures of the .ci/run on a fresh clone of commit 8296713 with an empty HOME on 2026-12-21, 45 min 23 s on 8 cores, which ended SIGNOFF OPEN for both configurations.
 
 | Row | Limit | Result | From | Status |
 |---|---|---|---|---|
@@ -79,8 +79,8 @@ CI aims at 30 minutes on 8 cores. Most of its time goes to the 44 whole-channel 
 <!-- benchmarks: written by scripts/benchmarks.py from time -p outputs -->
 | what | run | wall time | CPU time |
 |---|---|---|---|
-| .ci/run on 8 cores | the .ci/run of commit 8124918 above | 41 min 4 s | 307 min 9 s |
-| one calibration on one core | calib at tt, imbalance +0.2, the deck of the .ci/run of commit 348aa96, whose circuit 8124918 keeps | not kept, because it ran at low priority beside other jobs | 4 min 30 s |
+| .ci/run on 8 cores | the .ci/run of commit 8296713 above | 45 min 23 s | 344 min 20 s |
+| one calibration on one core | calib at tt, imbalance +0.2, the deck of the .ci/run of commit 348aa96, whose circuit 8296713 keeps | not kept, because it ran at low priority beside other jobs | 4 min 30 s |
 <!-- end of benchmarks -->
 
 ## Using it
