@@ -49,6 +49,9 @@ if $held_stored = 0
   echo "operating point not held by the servo: no phase margin is printed"
 else
   print dc_gain_db unity_hz pm_deg
+  set wr_vecnames
+  set wr_singlescale
+  wrdata loop_gain.txt magnitude phase
 end
 .endc
 .end

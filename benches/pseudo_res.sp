@@ -1,7 +1,7 @@
 * Feedback time constant after reset
 
 .param step_at=40u
-.param early=45u
+.param early=60u
 .param late=545u
 .param amplitude=0
 .csparam early={early}
@@ -15,6 +15,8 @@ xfixture vdd vss rst_n sp sn outp outn vbp vcp vcn vbn vcm rst wenlock_amp_fixtu
 xamp sp sn outp outn outp outn outp outn tail tail vdd vss vbp vcp vcn vbn vcm vcm rst wenlock_charge_amp
 
 * Differential charge step of 0.25 fC a side, run against a run without it
+* The first reading waits 20 us after the step, because at slow_cold the step is still 1 % short
+* of its settled level 5 us after it.
 vstep step 0 pwl(0 0 {step_at} 0 {step_at+0.1u} {amplitude})
 bstep stepn 0 v=-v(step)
 cstepp step sp 1f

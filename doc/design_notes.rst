@@ -7,7 +7,7 @@ Open
 ----
 
 Charge step that grows at slow_cold
-   In the bench pseudo_res at slow_cold the charge step on the outputs grew from 23.27 mV to 23.52 mV over 500 us instead of relaxing, so the row read -46 ms (the .ci/run on commit 348aa96). Rf Cf at slow_cold is far longer than the window, and the bench reads any change under 1 % as its 50 ms bound; before the DAC buffer's folding mirror moved to the PMOS side the step also grew there, by under 1 %. Its cause has not been traced yet.
+   In the bench pseudo_res at slow_cold the charge step on the outputs grew from 23.27 mV to 23.52 mV over 500 us instead of relaxing, so the row read -46 ms (the .ci/run on commit 348aa96). Readings every few microseconds showed the cause: 5 us after the step, where the bench took its first reading, the step was still 1.2 % short of its settled 23.55 mV, which it reached by 50 us and from which it then relaxed by 0.1 % in 500 us. The first reading now waits 20 us after the step. The row then reads 32.8 ms at tt, 48.5 ms at slow_cold and 1.39 ms at fast_hot (`signoff sim signoff/wenlock.toml pseudo_res --corner tt,slow_cold,fast_hot --samples 0`).
 
 Differential part of the input servo
    With mismatch at tt the two input devices and the two sinks leak different currents, and Rf cannot carry the difference, so outn - outp ramps at up to 84 mV/ms after the reset opens (about 1.6 pA into Cf) and drifts by up to 688 mV from 1 ms to 50 ms (bench hold, 8 seeds). A linear differential loop that keeps that drift within the row's 5 mV must settle within about 1 ms, so its time constant must lie under about 0.3 ms, while the row pseudo_res_tau asks the same differential feedback for at least 1 ms, so that the 25 kHz signal does not droop. A proportional form, a small pair on outp and outn steering the sinks' current apart up to 3:1 with its crossover near 1 kHz, met every hold row at tt over 8 seeds (outn - outp within -0.08 to +0.03 mV), but the relaxation of a charge step fell to 0.098 ms at tt (`signoff sim signoff/wenlock.toml pseudo_res --corner tt,fast_hot --samples 0`), startup took 391 us at fast_hot, and a calibration at fast_hot and +0.2 ended at +85 aF. A slow form, the same pair behind a lag-lead filter on the steering gates (a back-to-back PMOS pseudo-resistor from each diode, 60 fF from the diode and 1.9 pF across the gates, crossover near 15 Hz), kept the relaxation at 8.6 ms at tt and 1.41 ms at fast_hot, but over 8 seeds at tt outn - outp still drifted by up to 609 mV from 1 ms to 50 ms and ran into the outputs' limits, the outputs' common mode moved by up to -254 mV and the summing nodes' common mode by up to 77 mV (`signoff sim signoff/wenlock.toml hold --corner tt`), as the analysis above predicts, and a calibration at tt and +0.2 ended at 172 aF. Neither form is in the channel. The channel keeps the common-mode servo alone, and rows hold_out_cm and hold_out_dm stay open until the leakage mismatch itself is smaller (a larger input pair with less gate overlap, or a matched pair of sinks trimmed with the calibration).

@@ -188,28 +188,52 @@ def listing(configs, values_path, command, log_path=None):
     return "\n".join(lines)
 
 
+def corner_of(where):
+    return where.split()[0].rstrip(",")
+
+
 def corner_table(configs, values_dir, corners):
-    """Every row's figures at each corner, least to greatest, as an RST table."""
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row"]
-    lines += [f"     - {corner}" for corner in corners] + ["     - Unit", "     - From"]
+    """Every row's least, typical and greatest figure at each corner, as an RST table.
+
+    The typical figure is the median of the runs without mismatch at that corner, or of all its
+    runs where every run has a seed. A row with a statistic gives it as the typical figure.
+    """
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    lines += ["   * - Row"] + [f"     - {title}" for title in ("Corner", "Min", "Typ", "Max", "Unit", "Limit", "From")]
     for config in configs:
         name, rows = load_config(config)
         values_path = pathlib.Path(values_dir.format(name=name))
         values = read_values(values_path) if values_path.exists() else {}
+        texts = report_texts(values_path)
         for row in rows:
             samples = values.get(row["name"], [])
-            lines.append(f"   * - {row.get('about', row['name'])} ({row['name']})")
+            title = f"{row.get('about', row['name'])} ({name}: {row['name']})"
+            if not samples:
+                text = texts.get(row["name"], "no figure in this run").split("; see ")[0]
+                lines += [f"   * - {title}", "     - ", "     - ", f"     - {text}", "     - ",
+                          f"     - {row.get('unit', '')}", f"     - {limit_text(row)}", "     - no figure"]
+                continue
+            first = True
             for corner in corners:
-                here = [number for number, where, *_ in samples if where.split()[0] == corner]
+                here = [sample for sample in samples if corner_of(sample[1]) == corner]
                 if not here:
-                    cell = ""
-                elif min(here) == max(here):
-                    cell = figure(here[0])
+                    continue
+                numbers = sorted(number for number, *_ in here)
+                summary = statistic(row, here)
+                if summary is not None:
+                    low, typical, high = "", f"{row['statistic']} {figure(summary)}", ""
                 else:
-                    cell = f"{figure(min(here))} to {figure(max(here))}"
-                lines.append(f"     - {cell}")
-            sources = ", ".join(sorted({netlist for *_, netlist in samples})) or "no figure"
-            lines += [f"     - {row.get('unit', '')}", f"     - {sources}"]
+                    nominal = sorted(number for number, where, *_ in here if "sample" not in where) or numbers
+                    middle = nominal[len(nominal) // 2] if len(nominal) % 2 else \
+                        (nominal[len(nominal) // 2 - 1] + nominal[len(nominal) // 2]) / 2
+                    low, typical, high = figure(numbers[0]), figure(middle), figure(numbers[-1])
+                    if len(numbers) > 1:
+                        typical += f" ({len(numbers)} runs)"
+                sources = ", ".join(sorted({netlist for *_, netlist in here}))
+                lines += [f"   * - {title if first else ''}", f"     - {corner}", f"     - {low}", f"     - {typical}",
+                          f"     - {high}", f"     - {row.get('unit', '')}", f"     - {limit_text(row)}",
+                          f"     - {sources}"]
+                first = False
     return "\n".join(lines)
 
 
