@@ -29,36 +29,32 @@ def minutes(seconds):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--ci", required=True, help="time -p output of .ci/run")
-    parser.add_argument("--ci-run", required=True, help="name of that run")
-    parser.add_argument("--calibration", required=True, help="time -p output of one calibration's ngspice run")
-    parser.add_argument("--calibration-run", required=True, help="name of that run")
-    parser.add_argument("--calibration-niced", action="store_true",
-                        help="the calibration ran at low priority, so its wall time is left out")
-    parser.add_argument("--cores", type=int, required=True)
+    parser.add_argument("--entry", nargs=3, action="append", required=True, metavar=("WHAT", "RUN", "TIMES"),
+                        help="a benchmark, the run that made it and its time -p output, in table order")
+    parser.add_argument("--niced", action="append", default=[], metavar="WHAT",
+                        help="an entry that ran at low priority, whose wall time is left out")
     parser.add_argument("--readme", default="README.md")
     arguments = parser.parse_args()
 
-    ci = times(arguments.ci)
-    calibration = times(arguments.calibration)
-    print(f"reading {arguments.ci} and {arguments.calibration}", file=sys.stderr)
-    calibration_wall = ("not kept, because it ran at low priority beside other jobs" if arguments.calibration_niced
-                        else minutes(calibration["real"]))
-    body = "\n".join([
-        "| what | run | wall time | CPU time |",
-        "|---|---|---|---|",
-        f"| .ci/run on {arguments.cores} cores | {arguments.ci_run} | {minutes(ci['real'])} | "
-        f"{minutes(ci['user'] + ci['sys'])} |",
-        f"| one calibration on one core | {arguments.calibration_run} | {calibration_wall} | "
-        f"{minutes(calibration['user'] + calibration['sys'])} |",
-    ])
+    # Read every time -p output before the file is touched
+    lines = ["| what | run | wall time | CPU time |", "|---|---|---|---|"]
+    for what, run, path in arguments.entry:
+        print(f"reading {path}", file=sys.stderr)
+        found = times(path)
+        wall = "not kept, because it ran at low priority beside other jobs" if what in arguments.niced \
+            else minutes(found["real"])
+        lines.append(f"| {what} | {run} | {wall} | {minutes(found['user'] + found['sys'])} |")
+    unknown = set(arguments.niced) - {what for what, *_ in arguments.entry}
+    if unknown:
+        raise SystemExit(f"--niced names no entry: {', '.join(sorted(unknown))}")
+
     path = pathlib.Path(arguments.readme)
     text = path.read_text()
     if BEGIN not in text or END not in text:
         raise SystemExit(f"{path} has no benchmarks block")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    path.write_text(f"{head}{BEGIN}\n{body}\n{END}{tail}")
+    path.write_text(f"{head}{BEGIN}\n" + "\n".join(lines) + f"\n{END}{tail}")
     print(f"wrote the benchmarks block of {path}", file=sys.stderr)
 
 
