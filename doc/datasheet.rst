@@ -1,7 +1,9 @@
 Wenlock-trim datasheet
 ======================
 
-Wenlock-trim reads a differential capacitive accelerometer of 144.96 fF per side at a 25 kHz excitation and nulls its static imbalance of up to ±29 fF when you raise en. After calibration the channel gives outn - outp steps of about 26 uV per aF of C+ - C-, and the comparator is powered down. An input common-mode servo sinks the common-mode part of the input pair's gate leakage, which holds the summing nodes' common mode. With mismatch, the differential part of the leakage still moves the outputs apart over tens of milliseconds after the reset opens, so you should expect an output offset of up to several hundred mV on a given part until the servo has a differential part.
+Wenlock-trim reads a differential capacitive accelerometer of 144.96 fF per side at a 25 kHz excitation. When you raise en, it nulls the sensor's static imbalance of up to ±29 fF within 16 excitation periods, and from then on outn - outp steps by about 26 uV for every aF of C+ - C- at each excitation edge. The channel holds its trim after calibration, and the comparator is powered down. You can recalibrate at any time by dropping and raising en.
+
+The channel contains a fully differential charge amplifier with its common-mode feedback and an input common-mode servo, a two-sample sampler and a clocked comparator, two 5-bit R-2R trim DACs with unity-gain buffers, and switched trim capacitors on each summing node. The SAR controller trim_ctrl, in SystemVerilog, runs the search. A real-number model of the channel is available for chip simulations.
 
 Operating conditions
 --------------------
@@ -10,22 +12,42 @@ Operating conditions
    :header-rows: 1
 
    * - Parameter
-     - Value
+     - Min
+     - Typ
+     - Max
    * - Supply vdd
-     - 1.08 V to 1.32 V
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
    * - Temperature
-     - 0 °C to 70 °C
-   * - Reference vref
-     - 0.5 V, also the excitation amplitude
+     - 0 °C
+     - 27 °C
+     - 70 °C
+   * - Reference vref, also the excitation amplitude
+     -
+     - 0.5 V
+     -
    * - Reference current into ibias
+     -
      - 1 uA
-   * - Clock
-     - 400 kHz, 16 clocks a modulation period
-   * - Sensor
-     - 144.96 fF a side, imbalance -0.2 to +0.2 of C0, 200 aF/g
+     -
+   * - Clock clk
+     -
+     - 400 kHz
+     -
+   * - Sensor capacitance C0 per side
+     -
+     - 144.96 fF
+     -
+   * - Sensor imbalance (C+ - C-)/C0
+     - -0.2
+     -
+     - +0.2
 
 Pins
 ----
+
+The channel's pins are listed first, then the controller's own.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +75,7 @@ Pins
    * - mod
      - in
      - logic
-     - excitation phase, high while the rotor is at vref
+     - excitation phase, high while the rotor is at vref, changing on falling edges of clk
    * - rst_n
      - in
      - logic
@@ -61,11 +83,11 @@ Pins
    * - sp, sn
      - inout
      - analog
-     - summing nodes, to the stators
+     - summing nodes, to the stators (C+ on sp)
    * - outp, outn
      - out
      - analog
-     - charge-amplifier outputs, at vcm at rest
+     - charge-amplifier outputs, at vcm (about 0.68 V at tt) at rest, ±0.2 V each
    * - cmp
      - out
      - logic
@@ -73,12 +95,67 @@ Pins
    * - coarse[4:0], fine[4:0], half, sel_cp, sel_cn, sel_fp, sel_fn, cds_rst, amp_rst, strobe, cmp_en
      - in
      - logic
-     - from the controller
+     - from trim_ctrl
+   * - clk
+     - in (trim_ctrl)
+     - logic
+     - 400 kHz, 16 periods a modulation period
+   * - en
+     - in (trim_ctrl)
+     - logic
+     - rising edge starts a calibration, low returns to idle
+   * - pol
+     - out (trim_ctrl)
+     - logic
+     - trim side, 1 puts the trim on sn
+   * - done, fault
+     - out (trim_ctrl)
+     - logic
+     - calibration finished, excitation stopped during a search
+
+Using the channel
+-----------------
+
+Ramp the supply with rst_n low and keep it low for at least 20 us after the supply is up. The reset closes the feedback capacitors' switches, so the summing nodes start at the amplifier's common mode. Start the excitation and mod, and raise en once the amplifier has settled, which takes under 100 us at tt and slow_cold (see the rows startup and servo_offset for fast_hot). The controller synchronises en in two flip-flops and starts at the next frame.
+
+A calibration takes a polarity decision and ten comparisons, five coarse and five fine, one a modulation period. done rises about 11.8 periods after en and stays high. The comparator is then powered down, the sampler rests in reset, and the trim plates keep moving with mod on the chosen side. The residual offset, referred to the sensor, is within half a fine step (about 36 aF) plus the comparator's offset and the decision noise. If mod shows no edge for 32 clock periods during a search, the controller stops, holds its codes and raises fault. Drop en to clear the codes and fault, and raise it again to recalibrate.
+
+Timing
+------
+
+A frame is one modulation period of 16 clocks. Rk is the k-th rising edge of clk after mod rises, at 1.25 + 2.5·k us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Time after mod rises
+     - Event
+   * - R4
+     - 11.25 us
+     - cds_rst falls, which takes the high sample
+   * - mod falls
+     - 20 us
+     - the trim plates return to vss
+   * - R11
+     - 28.75 us
+     - strobe rises, the comparator decides on the low level
+   * - R12
+     - 31.25 us
+     - cmp is registered and the codes change while the plates sit at vss, cds_rst and amp_rst rise
+   * - R13
+     - 33.75 us
+     - strobe and amp_rst fall, the feedback capacitors' reset opens for the next frame
+   * - mod rises
+     - 40 us
+     - the sensor charge and the trim charge arrive together
+
+amp_rst rises only during a calibration, and never after done.
 
 Characteristics
 ---------------
 
-Every figure below is from the schematic with estimated wire loads unless its last column says extracted, at the corners tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, wcs passives) and fast_hot (ff, 1.32 V, 70 °C, bcs passives). Where a row has mismatch seeds, the range covers them. The noise figures are estimates from .noise, because transient runs are noiseless.
+Each row below gives, at each corner, its least, typical and greatest figure over the runs at that corner (imbalances, codes and mismatch seeds). The typical figure is the median of the runs without mismatch, or the row's statistic. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, wcs passives) and fast_hot (ff, 1.32 V, 70 °C, bcs passives). The From column says whether a figure comes from the schematic with estimated wire loads, from the extracted layout or from the real-number model. The noise figures are estimates from .noise, because transient runs are noiseless. A row without a figure gives the reason instead.
 
 .. results: written by scripts/results.py from the spec/values.csv of the .ci/run on a fresh clone of commit 8296713 with an empty HOME on 2026-12-21, 45 min 23 s on 8 cores, which ended SIGNOFF OPEN for both configurations
 
@@ -389,9 +466,30 @@ Calibration
 
 .. image:: calibration.png
 
-The upper trace is outn - outp during a calibration at +20 % imbalance at the typical corner, in which the Cf reset returns the outputs to their reset level in every frame. The lower trace is the step of each frame, which the search drives towards zero. done rises at the dashed line, and 1 g is applied 660 us after en. The plot is written by scripts/plot_calibration.py from the calib.txt of that calibration in the run named under Characteristics.
+The upper trace is outn - outp during a calibration at +20 % imbalance at the typical corner, in which the Cf reset returns the outputs to their reset level in every frame. The lower trace is the step of each frame, which the search drives towards zero. done rises at the dashed line, and 1 g is applied 660 us after en. The plot is drawn by scripts/plot_calibration.py from the calib.txt of that calibration in the run named under Characteristics.
+
+Noise
+-----
+
+.. image:: noise.png
+
+The plot shows the noise density of outn - outp at tt from .noise, with the part of each of the largest blocks. At 25 kHz the input pair's flicker, thermal and gate-current shot noise and the servo's sinks make most of it. The plot is drawn by scripts/plot_noise.py from the noise run at tt of the run named under Characteristics.
+
+Loop gain
+---------
+
+.. image:: loop_gain.png
+
+The charge amplifier's loop gain and phase at tt, with the loop broken at the feedback network and loaded by the sampler, the comparator and the trim network. The plot is drawn by scripts/plot_loop.py from the loop_cv run at tt of the run named under Characteristics.
+
+Comparator layout
+-----------------
+
+.. image:: comparator_layout.png
+
+The comparator is drawn in Magic as a common-centroid array with dummies and guard rings. It passes the kit's DRC and LVS in its own configuration, while the channel's rows still use its schematic.
 
 Limitations
 -----------
 
-The rows on the pending list of the sign-off configuration are not met yet, and the README's results table gives each with its figure. The charge-amplifier outputs swing less above their common mode than below it before the telescopic input stage leaves saturation, and the upward swing has not been characterised at every corner yet.
+Every row that the sign-off's pending list holds is not met yet, and the README's results table gives each with its figure. With mismatch, the differential part of the input pair's gate leakage moves the outputs apart over tens of milliseconds after the reset opens, by up to several hundred mV on a given part, because the servo has no differential part yet. The charge-amplifier outputs swing less above their common mode than below it before the telescopic input stage leaves saturation, and the upward swing has not been characterised at every corner yet.
