@@ -26,7 +26,7 @@ CORNER    ?= tt
 
 need = $(if $(shell command -v $(1)),,$(error $(1) is not on PATH))
 
-.PHONY: all netlists cosim layout layout-picture lint rtl-test measure-test calib sim signoff test crossings recalibration clean
+.PHONY: all netlists cosim layout layout-picture lint rtl-test measure-test flow flow-test calib sim signoff test crossings recalibration clean
 
 all: netlists cosim layout
 
@@ -90,6 +90,16 @@ rtl-test: lint
 measure-test:
 	python3 -m unittest discover -s tests/measure -t . -v
 
+# Controller through the stock OpenROAD flow
+flow:
+	$(call need,yosys)
+	$(call need,openroad)
+	bash flow/run_flow.sh
+
+# Tests of the flow figures
+flow-test:
+	python3 -m unittest discover -s tests/flow -t . -v
+
 # One bench at one corner while designing
 sim: all
 	$(call need,signoff)
@@ -128,7 +138,7 @@ signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # What CI runs
-test: all rtl-test measure-test
+test: all rtl-test measure-test flow-test
 	@echo "== pending rows"
 	@cat signoff/pending
 	$(MAKE) signoff
