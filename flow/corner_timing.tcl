@@ -1,6 +1,6 @@
 # Timing at one corner
 
-foreach name {CORNER_NAME CORNER_LIB FINAL_ODB RCX_RULES RC_SCALE CONTROLLER_SDC} {
+foreach name {CORNER_NAME CORNER_LIB FINAL_ODB RCX_RULES RC_SCALE CONTROLLER_SDC CORNER_LOG} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
     error "corner timing: $name is not set"
   }

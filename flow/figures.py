@@ -137,7 +137,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--module", default="trim_ctrl")
     parser.add_argument("--rtl-json", required=True)
-    parser.add_argument("--netlist-json", required=True)
+    parser.add_argument("--netlist-json", action="append", required=True)
     parser.add_argument("--liberty", required=True)
     parser.add_argument("--route-log", required=True)
     parser.add_argument("--drc-report", required=True)
@@ -153,9 +153,12 @@ def main(argv=None):
             corners[corner] = corner_figures(path)
 
         rtl = read_module(args.rtl_json, args.module)
-        netlist = read_module(args.netlist_json, args.module)
-        mismatches = port_mismatches(rtl, netlist)
-        latches = netlist_latches(netlist, latch_cells(args.liberty))
+        latch_names = latch_cells(args.liberty)
+        mismatches, latches = [], []
+        for path in args.netlist_json:
+            netlist = read_module(path, args.module)
+            mismatches += [f"{name} in {path}" for name in port_mismatches(rtl, netlist)]
+            latches += [f"{name} in {path}" for name in netlist_latches(netlist, latch_names)]
 
         routing = route_violations(args.route_log)
         antenna = antenna_violations(args.route_log)

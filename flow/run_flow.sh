@@ -17,6 +17,7 @@ done
 rm -rf "$work"
 mkdir -p "$work/home" "$out"
 export HOME=$work/home
+touch "$work/started"
 
 orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=$cores)
 platform=$FLOW_HOME/platforms/ihp-sg13g2
@@ -30,6 +31,10 @@ echo "== flow: synthesis to final layout"
 start=$SECONDS
 "${orfs[@]}" finish drc > "$work/flow.log" 2>&1 || { tail -30 "$work/flow.log"; echo "flow: the stock flow failed"; exit 1; }
 echo "== flow: finished in $((SECONDS - start)) s"
+
+# Check that the stock flow wrote nothing into its own tree
+written=$(find "$FLOW_HOME" -newer "$work/started" -print -quit)
+[ -z "$written" ] || { echo "flow: the stock flow wrote into its own tree ($written)"; exit 1; }
 
 # Time each corner in a session of its own
 for corner in slow fast; do
@@ -45,14 +50,17 @@ for corner in slow fast; do
   echo "== flow: $corner corner timed"
 done
 
-# Read the ports of the RTL and of the synthesised netlist
+# Read the ports of the RTL, the synthesised netlist and the final netlist
 echo "== flow: ports and latches"
 yosys -q -p "read_slang $root/rtl/trim_ctrl.sv --top trim_ctrl; hierarchy -top trim_ctrl; write_json $out/rtl.json" \
   > "$out/rtl_json.log" 2>&1 || { cat "$out/rtl_json.log"; echo "flow: yosys cannot read the RTL"; exit 1; }
 yosys -q -p "read_liberty -lib $typical; read_verilog $results/1_2_yosys.v; write_json $out/netlist.json" \
   > "$out/netlist_json.log" 2>&1 || { cat "$out/netlist_json.log"; echo "flow: yosys cannot read the netlist"; exit 1; }
+yosys -q -p "read_liberty -lib $typical; read_verilog $results/6_final.v; write_json $out/final.json" \
+  > "$out/final_json.log" 2>&1 || { cat "$out/final_json.log"; echo "flow: yosys cannot read the final netlist"; exit 1; }
 
 # Print the figures
-python3 "$root/flow/figures.py" --rtl-json "$out/rtl.json" --netlist-json "$out/netlist.json" --liberty "$typical" \
+python3 "$root/flow/figures.py" --rtl-json "$out/rtl.json" --netlist-json "$out/netlist.json" \
+  --netlist-json "$out/final.json" --liberty "$typical" \
   --route-log "$logs/5_2_route.log" --drc-report "$reports/6_drc.lyrdb" \
   --timing slow="$out/timing_slow.log" --timing fast="$out/timing_fast.log"

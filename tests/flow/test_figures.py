@@ -26,7 +26,10 @@ def run_main(**overrides):
     }
     args.update(overrides)
     timing = args.pop("timing", ["slow=" + case("timing_slow.log"), "fast=" + case("timing_fast.log")])
-    argv = [word for pair in args.items() for word in pair]
+    argv = []
+    for option, value in args.items():
+        for entry in value if isinstance(value, list) else [value]:
+            argv += [option, entry]
     for entry in timing:
         argv += ["--timing", entry]
     printed, errors = io.StringIO(), io.StringIO()
@@ -126,6 +129,13 @@ class NetlistTest(unittest.TestCase):
     def test_changed_ports_and_latches(self):
         print("netlist: direction, width, missing and extra ports, mapped and generic latches")
         status, values, _ = run_main(**{"--netlist-json": case("netlist_changed.json")})
+        self.assertEqual(status, 0)
+        self.assertEqual(values["port_mismatches"], 4)
+        self.assertEqual(values["latches"], 2)
+
+    def test_every_netlist_is_checked(self):
+        print("netlist: a changed final netlist after a clean synthesis")
+        status, values, _ = run_main(**{"--netlist-json": [case("netlist_same.json"), case("netlist_changed.json")]})
         self.assertEqual(status, 0)
         self.assertEqual(values["port_mismatches"], 4)
         self.assertEqual(values["latches"], 2)
