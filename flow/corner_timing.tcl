@@ -36,6 +36,12 @@ foreach {side label} {max setup min hold} {
   puts [format "%s_slack_ns = %.4f" $label [expr {$slack * 1e9}]]
 }
 
+# Count slew, capacitance and fanout violations against Liberty and the SDC
+# The counters crashed openroad here when no limit report had run before them in the session.
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+set electrical [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count] + [sta::max_fanout_violation_count]}]
+puts "electrical_violations = $electrical"
+
 # Count logic cells, leaving out fill and taps
 set count 0
 set area 0.0

@@ -67,7 +67,7 @@ def corner_figures(timing_log):
     # Read one corner's slack, area and cell count, each printed exactly once
     text = read_text(timing_log)
     figures = {}
-    for name in ("setup_slack_ns", "hold_slack_ns", "area_um2", "cells"):
+    for name in ("setup_slack_ns", "hold_slack_ns", "electrical_violations", "area_um2", "cells"):
         values = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
         if len(values) != 1:
             raise FigureError(f"{timing_log}: expected one line '{name} = number', found {len(values)}")
@@ -184,6 +184,8 @@ def main(argv=None):
     for corner, figures in corners.items():
         print(f"setup_slack_{corner}_ns = {figures['setup_slack_ns']:.4f}")
         print(f"hold_slack_{corner}_ns = {figures['hold_slack_ns']:.4f}")
+    electrical = max(figures["electrical_violations"] for figures in corners.values())
+    print(f"electrical_violations = {electrical:.0f}")
     first = next(iter(corners.values()))
     if any(figures["cells"] != first["cells"] for figures in corners.values()):
         print("flow figures: the corners' sessions count different cells", file=sys.stderr)

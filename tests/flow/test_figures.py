@@ -99,6 +99,7 @@ class TimingTest(unittest.TestCase):
             self.assertEqual(values["hold_slack_ns"], -0.042)
             self.assertEqual(values["hold_slack_slow_ns"], 0.3246)
             self.assertEqual(values["setup_slack_fast_ns"], 1248.6175)
+            self.assertEqual(values["electrical_violations"], 3)
 
     def test_bad_corner_logs_fail(self):
         print("timing: missing, doubled and garbled figures")
