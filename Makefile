@@ -26,7 +26,8 @@ CORNER    ?= tt
 
 need = $(if $(shell command -v $(1)),,$(error $(1) is not on PATH))
 
-.PHONY: all netlists cosim layout layout-picture lint rtl-test measure-test calib sim signoff test crossings recalibration clean
+.PHONY: all netlists cosim layout layout-picture lint rtl-test measure-test reset-test logic-test logic-figures-test \
+  calib sim signoff test crossings recalibration clean
 
 all: netlists cosim layout
 
@@ -86,6 +87,28 @@ rtl-test: lint
 	iverilog -g2012 -Wall -o $(BUILD)/rtl/trim_ctrl_tb $(RTL) tests/rtl/trim_ctrl_tb.sv
 	vvp -n $(BUILD)/rtl/trim_ctrl_tb
 
+# Controller reset test and bench around the channel model, in Icarus
+LOGIC_DIR    ?= $(BUILD)/logic
+LOGIC_PARAMS ?= tests/cases/model_tt.params
+LOGIC_SEED   ?= 1
+
+reset-test:
+	$(call need,iverilog)
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -Wall -o $(LOGIC_DIR)/reset_tb $(RTL) tests/logic/reset_tb.sv
+	vvp -n $(LOGIC_DIR)/reset_tb
+
+logic-test:
+	$(call need,iverilog)
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -Wall -o $(LOGIC_DIR)/logic_tb model/wenlock_channel.sv $(RTL) tests/logic/logic_tb.sv
+	vvp -n $(LOGIC_DIR)/logic_tb +params=$(LOGIC_PARAMS) +seed=$(LOGIC_SEED) \
+	  +misses=tests/cases/logic_known_misses.txt
+
+# Tests of the logic bench's figure reader
+logic-figures-test:
+	python3 -m unittest discover -s tests/logic -t tests/logic -v
+
 # Tests of the project's own measurement code
 measure-test:
 	python3 -m unittest discover -s tests/measure -t . -v
@@ -128,7 +151,7 @@ signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # What CI runs
-test: all rtl-test measure-test
+test: all rtl-test measure-test logic-figures-test
 	@echo "== pending rows"
 	@cat signoff/pending
 	$(MAKE) signoff
