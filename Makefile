@@ -91,6 +91,7 @@ rtl-test: lint
 LOGIC_DIR    ?= $(BUILD)/logic
 LOGIC_PARAMS ?= tests/cases/model_tt.params
 LOGIC_SEED   ?= 1
+LOGIC_PLUSARGS ?=
 
 reset-test:
 	$(call need,iverilog)
@@ -102,7 +103,7 @@ logic-test:
 	$(call need,iverilog)
 	@mkdir -p $(LOGIC_DIR)
 	iverilog -g2012 -Wall -o $(LOGIC_DIR)/logic_tb model/wenlock_channel.sv $(RTL) tests/logic/logic_tb.sv
-	vvp -n $(LOGIC_DIR)/logic_tb +params=$(LOGIC_PARAMS) +seed=$(LOGIC_SEED) \
+	vvp -n $(LOGIC_DIR)/logic_tb +params=$(LOGIC_PARAMS) +seed=$(LOGIC_SEED) $(LOGIC_PLUSARGS) \
 	  +misses=tests/cases/logic_known_misses.txt
 
 # Tests of the logic bench's figure reader

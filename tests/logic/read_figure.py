@@ -31,18 +31,39 @@ def read_figure(text, name, status):
     return int(match.group(1))
 
 
+def total(runs, name):
+    """Sum of the figure over (log path, exit status) pairs; every log must give it."""
+    if not runs:
+        raise FigureError("no log was given")
+    count = 0
+    for path, status in runs:
+        try:
+            with open(path) as handle:
+                text = handle.read()
+        except OSError as error:
+            raise FigureError(f"cannot read {path}: {error}")
+        try:
+            count += read_figure(text, name, status)
+        except FigureError as error:
+            raise FigureError(f"{path}: {error}")
+    return count
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("log")
     parser.add_argument("name")
-    parser.add_argument("--status", type=int, default=0, help="exit status of the simulation")
+    parser.add_argument("--run", nargs=2, action="append", default=[], metavar=("LOG", "STATUS"),
+                        help="a simulation's log and exit status; the figure is summed over the runs")
     options = parser.parse_args()
 
     try:
-        with open(options.log) as handle:
-            text = handle.read()
-        count = read_figure(text, options.name, options.status)
-    except (OSError, FigureError) as error:
+        runs = []
+        for path, status in options.run:
+            if not re.fullmatch(r"-?\d+", status):
+                raise FigureError(f"exit status {status} of {path} is not a number")
+            runs.append((path, int(status)))
+        count = total(runs, options.name)
+    except FigureError as error:
         print(f"{options.name}: {error}", file=sys.stderr)
         return 1
     print(f"{options.name} = {count}")

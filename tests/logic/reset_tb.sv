@@ -23,7 +23,7 @@ module trim_ctrl_reset_tb;
 
   trim_ctrl dut (.*);
 
-  // Output names and widths, in the order of outputs_now
+  // Name the outputs in the order of outputs_now
   string names[OUTPUTS] = '{"pol", "coarse", "fine", "half", "sel_cp", "sel_cn", "sel_fp", "sel_fn",
                             "cds_rst", "amp_rst", "strobe", "cmp_en", "done", "fault"};
   int    widths[OUTPUTS] = '{1, 5, 5, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1};
@@ -33,14 +33,14 @@ module trim_ctrl_reset_tb;
             cds_rst, amp_rst, strobe, cmp_en, done, fault};
   endfunction
 
-  // Unknown bits seen in the whole test, and in the current stage
+  // Collect unknown bits over the test and the stage
   logic [21:0] unknown_ever = '0;
   logic [21:0] unknown_stage = '0;
   int          unknown_clocks = 0;
   int          stage_clocks = 0;
   bit          checking = 1'b0;
 
-  // Clock that the test can stop or drive unknown
+  // Drive a clock that the test can stop or make unknown
   logic clock_running = 1'b0;
   logic clock_value = 1'b0;
 
@@ -54,7 +54,7 @@ module trim_ctrl_reset_tb;
     end
   end
 
-  // Excitation with the channel's timing: mod changes on falling clock edges, 8 high and 8 low
+  // Drive mod on falling clock edges, 8 clocks high and 8 low
   bit mod_running = 1'b0;
 
   initial begin
@@ -70,7 +70,7 @@ module trim_ctrl_reset_tb;
     end
   end
 
-  // Comparator answer from a 7-bit LFSR, changed a quarter clock after each strobe
+  // Answer each strobe from a 7-bit LFSR
   logic [6:0] lfsr = 7'h5b;
   bit         cmp_running = 1'b0;
 
@@ -131,7 +131,7 @@ module trim_ctrl_reset_tb;
     repeat (count) #(CLOCK_NS);
   endtask
 
-  // Drive en, mod and cmp through every combination of 0, 1, x and z, two clocks each
+  // Sweep en, mod and cmp through 0, 1, x and z
   task automatic sweep_inputs();
     logic values[4] = '{1'b0, 1'b1, 1'bx, 1'bz};
     foreach (values[a])
@@ -144,7 +144,7 @@ module trim_ctrl_reset_tb;
         end
   endtask
 
-  // Drive the clock pin itself unknown and floating, then stop it high and low
+  // Make the clock pin unknown, floating, then stopped
   task automatic sweep_clock();
     logic values[4] = '{1'bx, 1'bz, 1'b1, 1'b0};
     clock_running = 1'b0;
@@ -174,7 +174,7 @@ module trim_ctrl_reset_tb;
     end_stage(name);
   endtask
 
-  // Release the reset with known inputs, half a clock from the rising edge
+  // Release the reset with known inputs
   task automatic release_reset();
     mod_running = 1'b0;
     en = 1'b0;
@@ -197,7 +197,7 @@ module trim_ctrl_reset_tb;
   initial begin
     $display("reset test of trim_ctrl");
 
-    // Power-on: every input unknown, then floating, before the reset (not counted)
+    // Start with every input unknown, then floating, before the reset (not counted)
     $display("inputs unknown and floating before the reset");
     {clk, rst_n, en, mod, cmp} = 5'bxxxxx;
     #(CLOCK_NS);
@@ -206,11 +206,11 @@ module trim_ctrl_reset_tb;
     clk = clock_value;
     clock_running = 1'b1;
 
-    // Reset held while every input takes 0, 1, x and z
+    // Sweep the inputs in the power-on reset
     $display("power-on reset with inputs swept through 0, 1, x and z");
     reset_sweep("power-on reset");
 
-    // Clocked with known inputs: idle frames, then a search to done
+    // Run a search to done
     $display("search after the reset");
     release_reset();
     clocks(3 * FRAME);
@@ -221,7 +221,7 @@ module trim_ctrl_reset_tb;
     clocks(2 * FRAME);
     end_stage("search to done");
 
-    // Enable dropped and raised again, then dropped mid-search
+    // Drop en after done and mid-search
     $display("enable dropped after done and mid-search");
     en = 1'b0;
     clocks(FRAME);
@@ -231,7 +231,7 @@ module trim_ctrl_reset_tb;
     clocks(2 * FRAME);
     end_stage("enable dropped");
 
-    // Excitation stopped mid-search: fault
+    // Stop mod mid-search
     $display("excitation stopped mid-search");
     en = 1'b1;
     clocks(5 * FRAME);
@@ -243,7 +243,7 @@ module trim_ctrl_reset_tb;
     clocks(4);
     end_stage("excitation stopped");
 
-    // Reset mid-search, inputs swept again while it is held
+    // Reset mid-search and sweep the inputs again
     $display("reset mid-search with inputs swept through 0, 1, x and z");
     mod_running = 1'b1;
     en = 1'b1;
@@ -251,7 +251,7 @@ module trim_ctrl_reset_tb;
     #(CLOCK_NS / 3.0);
     reset_sweep("reset mid-search");
 
-    // Search again after the second reset
+    // Search again
     $display("search after the second reset");
     release_reset();
     clocks(2 * FRAME);
@@ -262,7 +262,7 @@ module trim_ctrl_reset_tb;
     end_stage("search after the second reset");
     checking = 1'b0;
 
-    // Unknown output bits over the whole test, per output name
+    // Report the unknown output bits
     $display("unknown output bits over the whole test:%s", tally(unknown_ever));
     $display("samples with an unknown output: %0d", unknown_clocks);
     $display("unknown_outputs = %0d", $countones(unknown_ever));

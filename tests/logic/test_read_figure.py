@@ -63,26 +63,47 @@ class ReadFigureTest(unittest.TestCase):
             with self.assertRaises(read_figure.FigureError, msg=line):
                 read_figure.read_figure(f"{line}\nfailures = 0\n", "failures", 0)
 
+    def test_sum_over_runs(self):
+        print("the figure is summed over two runs, in both orders")
+        with tempfile.TemporaryDirectory() as folder:
+            first = os.path.join(folder, "first.log")
+            second = os.path.join(folder, "second.log")
+            with open(first, "w") as handle:
+                handle.write(LOG)
+            with open(second, "w") as handle:
+                handle.write("failures = 4\n")
+            self.assertEqual(read_figure.total([(first, 0), (second, 0)], "failures"), 7)
+            self.assertEqual(read_figure.total([(second, 0), (first, 0)], "failures"), 7)
+            with self.assertRaises(read_figure.FigureError):
+                read_figure.total([(first, 0), (second, 1)], "failures")
+            with self.assertRaises(read_figure.FigureError):
+                read_figure.total([], "failures")
+
     def test_script_missing_log(self):
         print("the script fails on a missing log")
         with tempfile.TemporaryDirectory() as folder:
-            result = run_script(os.path.join(folder, "absent.log"), "failures")
+            with open(os.path.join(folder, "run.log"), "w") as handle:
+                handle.write(LOG)
+            result = run_script("failures", "--run", os.path.join(folder, "run.log"), "0",
+                                "--run", os.path.join(folder, "absent.log"), "0")
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(result.stdout, "")
 
     def test_script_prints_figure(self):
-        print("the script prints the figure and passes the exit status on")
+        print("the script prints the figure and fails on a crash or a garbled status")
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "run.log")
             with open(path, "w") as handle:
                 handle.write(LOG)
-            good = run_script(path, "failures")
-            crashed = run_script(path, "failures", "--status", "2")
+            good = run_script("failures", "--run", path, "0")
+            crashed = run_script("failures", "--run", path, "2")
+            garbled = run_script("failures", "--run", path, "x")
+            empty = run_script("failures")
         self.assertEqual(good.returncode, 0)
         self.assertEqual(good.stdout, "failures = 3\n")
-        self.assertNotEqual(crashed.returncode, 0)
-        self.assertEqual(crashed.stdout, "")
-
+        for result in (crashed, garbled, empty):
+            self.assertNotEqual(result.returncode, 0)
+            self.assertEqual(result.stdout, "")
 
 if __name__ == "__main__":
     unittest.main()
