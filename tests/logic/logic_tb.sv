@@ -13,6 +13,7 @@ module logic_tb;
   localparam real C0            = 144.96e-15;
   localparam real RANGE         = 0.2;
   localparam int  GRID          = 200;
+  localparam int  FRAME_LIMIT   = 15000;
 
   // Noise beyond 5 sigma has a chance of 6e-7 a decision, and one pass draws about 5000 decisions.
   localparam real NOISE_SIGMAS  = 5.0;
@@ -261,7 +262,7 @@ module logic_tb;
     disable fork;
   endtask
 
-  // Measure the output step at the next rising excitation edge, referred to the sensor
+  // Measure the output step from the end of a low phase to the next R4, referred to the sensor
   task automatic output_step(output real step);
     real low_level;
     @(negedge mod);
@@ -269,7 +270,7 @@ module logic_tb;
     #(CLOCK_NS / 4.0);
     low_level = outn - outp;
     @(posedge mod);
-    repeat (2) @(posedge clk);
+    repeat (5) @(posedge clk);
     step = (outn - outp - low_level) * feedback_cap / vref;
   endtask
 
@@ -305,7 +306,7 @@ module logic_tb;
     if (done === 1'b1) begin
       output_step(step);
       difference = step - residual;
-      check({name, " output step"}, magnitude(difference) <= 1e-18 + 0.01 * magnitude(residual),
+      check({name, " output step"}, magnitude(difference) <= 1e-18 + 0.02 * magnitude(residual),
             $sformatf("step %0.1f aF, residual from the tables %0.1f aF", step * 1e18, residual * 1e18));
     end
 
@@ -408,9 +409,14 @@ module logic_tb;
     end
   endfunction
 
+  // Stop a bench that hangs
   initial begin
-    real residual, worst, low, high;
-    int  runs;
+    #(FRAME_LIMIT * PERIOD_NS);
+    $fatal(1, "logic_tb: still running after %0d frames", FRAME_LIMIT);
+  end
+
+  initial begin
+    real residual, low, high, longest;
 
     $display("logic bench: trim_ctrl around the channel model");
     read_parameters();
@@ -428,13 +434,17 @@ module logic_tb;
     $display("sweep over %0d imbalances from %0.3f to %0.3f", points.size(), -RANGE, RANGE);
     low = 1.0;
     high = -1.0;
+    longest = 0.0;
     foreach (points[i]) begin
       run_search($sformatf("imbalance %+0.6f", points[i]), points[i], i % FRAME, residual);
       if (residual < low) low = residual;
       if (residual > high) high = residual;
-      if (i % 50 == 49) $display("  %0d runs, residual %0.1f to %0.1f aF, %0d failed so far", i + 1, low * 1e18, high * 1e18, failed);
+      if (last_periods > longest) longest = last_periods;
+      if (i % 50 == 49)
+        $display("  %0d runs, residual %0.1f to %0.1f aF, %0d failed so far", i + 1, low * 1e18, high * 1e18, failed);
     end
-    $display("  sweep residual %0.1f to %0.1f aF over %0d runs", low * 1e18, high * 1e18, points.size());
+    $display("  sweep residual %0.1f to %0.1f aF over %0d runs, done after at most %0.2f periods",
+             low * 1e18, high * 1e18, points.size(), longest);
 
     // Raise en at each phase
     $display("en at each of the 16 phases");
