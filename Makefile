@@ -26,7 +26,7 @@ CORNER    ?= tt
 
 need = $(if $(shell command -v $(1)),,$(error $(1) is not on PATH))
 
-.PHONY: all netlists cosim layout layout-picture lint rtl-test measure-test calib sim signoff test crossings recalibration clean
+.PHONY: all netlists cosim layout layout-picture lint rtl-test measure-test calib sim signoff test crossings recalibration sweep clean
 
 all: netlists cosim layout
 
@@ -121,6 +121,27 @@ recalibration: all
 	python3 scripts/results.py benches/recalibration.toml --run recalibration --values $(BUILD)/recalibration/spec/values.csv \
 	  --listing "make recalibration" --log $(BUILD)/recalibration.log > $(BUILD)/recalibration.rst
 	@tail -3 $(BUILD)/recalibration.log
+
+# Residual sweep of the real-number model at tt, outside CI
+# OFFSET_SIGMA_MV is the comparator_offset row at tt, and VALUES the spec/values.csv of the signoff run
+# whose trim_tt and trim_small points are drawn over the sweep.
+SWEEP_CASES     ?= 10000
+SWEEP_SEED      ?= 1
+OFFSET_SIGMA_MV ?= 2.447
+MODEL_PARAMS    ?= tests/cases/model_tt.params
+VALUES          ?= build/signoff/wenlock/spec/values.csv
+SWEEP_FLAGS     ?=
+sweep:
+	$(call need,iverilog)
+	@mkdir -p $(BUILD)/sweep
+	@start=$$(date +%s); \
+	iverilog -g2012 -o $(BUILD)/sweep/sweep_tb model/wenlock_channel.sv model/sweep_tb.sv $(RTL) && \
+	vvp -n $(BUILD)/sweep/sweep_tb +params=$(MODEL_PARAMS) +cases=$(SWEEP_CASES) +sweep_seed=$(SWEEP_SEED) \
+	  +offset_sigma_mv=$(OFFSET_SIGMA_MV) +tick_ns=0 +out=$(BUILD)/sweep/residuals.txt && \
+	python3 scripts/plot_sweep.py $(BUILD)/sweep/residuals.txt doc/residual_sweep.png --transistors $(VALUES) $(SWEEP_FLAGS); \
+	status=$$?; \
+	echo "sweep: $(SWEEP_CASES) cases in $$(( $$(date +%s) - start )) s"; \
+	exit $$status
 
 # Sign-off, every check of every configuration
 signoff: all

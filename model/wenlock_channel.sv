@@ -28,8 +28,8 @@ module wenlock_channel (
   input  logic       cmp_en
 );
 
-  // The outputs are refreshed at least this often, so that the droop shows between events
-  localparam real TICK_NS = 250.0;
+  // Refresh the outputs this often, so that the droop shows between events (+tick_ns=0 for none)
+  real tick_ns = 250.0;
 
   // Parameters from the block benches, in SI units
   real feedback_cap;
@@ -113,22 +113,26 @@ module wenlock_channel (
       $fatal(1, "wenlock_channel: feedback_cap must be positive in %s", param_path);
 
     void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("tick_ns=%f", tick_ns));
     noiseless = $test$plusargs("noiseless");
   end
 
-  // Differential charge into sp less sn: sensor, then the trim plates
-  // The trim tables hold plate charge over vref, so the charge scales with the reference.
-  function automatic real charge();
-    real rotor;
+  // Trim on sp less trim on sn, as plate charge over vref
+  function automatic real trim_net();
+    real fine_with_half;
     real trim_p;
     real trim_n;
-    real fine_with_half;
 
-    rotor = vref - excb;
     fine_with_half = fine_trim[fine] + (half ? half_trim : 0.0);
     trim_p = (plate_cp ? coarse_trim[coarse] : 0.0) + (plate_fp ? fine_with_half : 0.0);
     trim_n = (plate_cn ? coarse_trim[coarse] : 0.0) + (plate_fn ? fine_with_half : 0.0);
-    return (sp - sn) * rotor + (trim_p - trim_n) * vref;
+    return trim_p - trim_n;
+  endfunction
+
+  // Differential charge into sp less sn from the sensor and the trim plates
+  // The trim tables hold plate charge over vref, so the trim charge scales with the reference.
+  function automatic real charge();
+    return (sp - sn) * (vref - excb) + trim_net() * vref;
   endfunction
 
   // Bring the step up to now: droop through Rf Cf, new charge over Cf, or the Cf reset
@@ -181,7 +185,8 @@ module wenlock_channel (
   initial begin
     #0;
     update();
-    forever #(TICK_NS) update();
+    if (tick_ns > 0.0)
+      forever #(tick_ns) update();
   end
 
   // High sample at the fall of cds_rst

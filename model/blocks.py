@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+"""Frame schedule, code sources and figures of the channel block run (benches/model_blocks.sp)."""
+
+import argparse
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import step_measure  # noqa: E402
+
+SENSITIVITY_AF_PER_G = 200.0
+GAIN_G = 25.0
+COARSE_STEP_AF = 36800.0 / 32
+FINE_STEP_AF = 2300.0 / 32
+CODES = 32
+
+# Long frame for the gain and the droop, then short frames for the codes
+FIRST_RISE = 41.25e-6
+LONG_FRAME = 40e-6
+SHORT_FRAME = 10e-6
+RESET_CLOSE = -8.75e-6
+RESET_OPEN = -6.25e-6
+SHORT_RESET_CLOSE = -3.5e-6
+SHORT_RESET_OPEN = -2.0e-6
+CODE_CHANGE = -4.0e-6
+BEFORE = -0.25e-6
+DROOP_EARLY = 9.0e-6
+DROOP_LATE = 19.5e-6
+GAIN_SAMPLE = 11.25e-6
+SHORT_SAMPLE = 4.75e-6
+EDGE = 5e-9
+
+
+class BlocksError(Exception):
+    pass
+
+
+def schedule():
+    """Frames in order: (kind, code, acceleration in g, rise time, length)."""
+    frames = [("droop", 0, GAIN_G, FIRST_RISE, LONG_FRAME)]
+    plan = [("gain", 0, GAIN_G)]
+    for code in range(1, CODES):
+        plan.append(("coarse", code, -code * COARSE_STEP_AF / SENSITIVITY_AF_PER_G))
+    plan.append(("half", 0, -0.5 * FINE_STEP_AF / SENSITIVITY_AF_PER_G))
+    for code in range(1, CODES):
+        plan.append(("fine", code, -code * FINE_STEP_AF / SENSITIVITY_AF_PER_G))
+    plan.append(("gain", 0, GAIN_G))
+    rise = FIRST_RISE + LONG_FRAME
+    for kind, code, acceleration in plan:
+        frames.append((kind, code, acceleration, rise, SHORT_FRAME))
+        rise += SHORT_FRAME
+    return frames
+
+
+def stop_time(frames):
+    kind, code, acceleration, rise, length = frames[-1]
+    return rise + length
+
+
+def pwl(name, node, points, high="{vdd}", low="0", edge=EDGE, resistance=100, invert=False):
+    """A PWL source through its source resistance, from (time, 0 or 1) steps."""
+    def level(value):
+        return high if bool(value) != invert else low
+
+    state = 0
+    text = [f"0 {level(0)}"]
+    for when, new in points:
+        if new == state:
+            continue
+        text.append(f"{when:.9g} {level(state)} {when + edge:.9g} {level(new)}")
+        state = new
+    lines = [f"v{name} {name}_source 0 pwl(" + text[0]]
+    lines += [f"+ {pair}" for pair in text[1:]]
+    lines[-1] += ")"
+    lines.append(f"r{name} {name}_source {node} {resistance}")
+    return lines
+
+
+def sources(frames):
+    """SPICE lines of mod, excb, amp_rst, the codes, the plate enables and the acceleration."""
+    mod, amp_rst, acceleration = [], [], []
+    bits = {f"{range_name}{bit}": [] for range_name in ("coarse", "fine") for bit in range(5)}
+    select = {"sel_cp": [], "sel_fp": [], "half": []}
+
+    # A buffer woken from code 0 settles too slowly for a short frame, so each range holds the
+    # code of its first frame from the start, while its plates are disabled.
+    coarse, fine, half = 1, 0, 1
+    for kind, code, accel, rise, length in frames:
+        close, open_ = (RESET_CLOSE, RESET_OPEN) if length == LONG_FRAME else (SHORT_RESET_CLOSE, SHORT_RESET_OPEN)
+        change = rise + CODE_CHANGE
+        mod += [(rise, 1), (rise + length / 2, 0)]
+        amp_rst += [(rise + close, 1), (rise + open_, 0)]
+        acceleration.append((change, accel))
+        if kind == "coarse":
+            coarse = code
+        elif kind == "fine":
+            fine, half = code, 0
+        elif kind == "half":
+            fine, half = 0, 1
+        for bit in range(5):
+            bits[f"coarse{bit}"].append((change, (coarse >> bit) & 1))
+            bits[f"fine{bit}"].append((change, (fine >> bit) & 1))
+        select["half"].append((change, half))
+        select["sel_cp"].append((change, int(kind == "coarse")))
+        select["sel_fp"].append((change, int(kind in ("fine", "half"))))
+
+    lines = ["* Code schedule of the block run, written by model/blocks.py"]
+    lines += pwl("mod", "mod", mod)
+    lines += pwl("exc", "rotor", mod, high="{vexc}", edge=20e-9, resistance="1k")
+    lines += pwl("excb", "excb", mod, high="{vexc}", edge=20e-9, resistance="1k", invert=True)
+    lines += pwl("amp_rst", "amp_rst", amp_rst)
+    for name, points in list(bits.items()) + list(select.items()):
+        lines += pwl(name, name, points)
+    lines.append("vacc acc 0 pwl(0 0")
+    level = 0.0
+    for when, new in acceleration:
+        if new != level:
+            lines.append(f"+ {when:.9g} {level:.9g} {when + 1e-6:.9g} {new:.9g}")
+            level = new
+    lines[-1] += ")"
+    lines.append(f".param stop_at={stop_time(frames):.9g}")
+    return lines
+
+
+def measure(table, frames, vref):
+    """Gain, droop, output common mode and the plate charge of every code, as figures."""
+    times = step_measure.column(table, "time")
+    outp = step_measure.column(table, "v(outp)")
+    outn = step_measure.column(table, "v(outn)")
+    difference = [n - p for n, p in zip(outn, outp)]
+
+    def at(when):
+        return step_measure.value_at(times, difference, when)
+
+    figures = {"vref": vref}
+    kind, code, accel, rise, length = frames[0]
+    if kind != "droop":
+        raise BlocksError("the first frame must be the droop frame")
+    before = at(rise + BEFORE)
+    early = at(rise + DROOP_EARLY) - before
+    late = at(rise + DROOP_LATE) - before
+    if early <= 0 or late <= 0:
+        raise BlocksError(f"the gain frame's step is not positive ({early:.4g} V, {late:.4g} V)")
+    droop_rate = math.log(early / late) / (DROOP_LATE - DROOP_EARLY)
+    step = at(rise + GAIN_SAMPLE) - before
+    gain = step * math.exp(droop_rate * GAIN_SAMPLE) / (accel * SENSITIVITY_AF_PER_G)
+    figures["gain_uv_af"] = gain * 1e6
+    figures["droop_rate"] = droop_rate
+    if droop_rate > 0:
+        figures["rf_cf_ms"] = 1e3 / droop_rate
+    figures["output_cm"] = (step_measure.value_at(times, outp, rise + BEFORE)
+                            + step_measure.value_at(times, outn, rise + BEFORE)) / 2
+
+    # Short frames: each code against the gain frames at the same sample time
+    steps = []
+    for kind, code, accel, rise, length in frames[1:]:
+        steps.append((kind, code, accel, at(rise + SHORT_SAMPLE) - at(rise + BEFORE)))
+    gain_steps = [(step, accel) for kind, code, accel, step in steps if kind == "gain"]
+    if not gain_steps:
+        raise BlocksError("no short gain frame")
+    short_gain = sum(step / (accel * SENSITIVITY_AF_PER_G) for step, accel in gain_steps) / len(gain_steps)
+    if short_gain <= 0:
+        raise BlocksError("the short gain frames' step is not positive")
+    figures["coarse_trim_af_0"] = 0.0
+    figures["fine_trim_af_0"] = 0.0
+    for kind, code, accel, step in steps:
+        trim = step / short_gain - accel * SENSITIVITY_AF_PER_G
+        if kind in ("coarse", "fine"):
+            figures[f"{kind}_trim_af_{code}"] = trim
+        elif kind == "half":
+            figures["half_trim_af"] = trim
+    for name in ("coarse", "fine"):
+        for code in range(CODES):
+            if f"{name}_trim_af_{code}" not in figures:
+                raise BlocksError(f"no frame for {name} code {code}")
+    figures["coarse_step_af"] = figures["coarse_trim_af_31"] / 31
+    figures["fine_step_af"] = figures["fine_trim_af_31"] / 31
+    figures["fine_span_coarse_steps"] = (figures["fine_trim_af_31"] + figures["half_trim_af"]) / figures["coarse_step_af"]
+    worst = 0.0
+    for code in range(1, CODES):
+        ideal = code * figures["fine_step_af"]
+        worst = max(worst, abs(figures[f"fine_trim_af_{code}"] - ideal))
+    figures["fine_inl_af"] = worst
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    sub = parser.add_subparsers(dest="action", required=True)
+    write = sub.add_parser("sources", help="write the code sources for the deck")
+    write.add_argument("output")
+    read = sub.add_parser("measure", help="print the figures of a finished run")
+    read.add_argument("table")
+    read.add_argument("--vref", type=float, default=0.5)
+    args = parser.parse_args(argv)
+    frames = schedule()
+    if args.action == "sources":
+        with open(args.output, "w") as handle:
+            handle.write("\n".join(sources(frames)) + "\n")
+        print(f"wrote {len(frames)} frames to {args.output}", file=sys.stderr)
+        return 0
+    try:
+        figures = measure(step_measure.read_table(args.table), frames, args.vref)
+    except (BlocksError, step_measure.MeasureError) as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,179 @@
+"""Tests of the model's block figures, parameter file and agreement figure."""
+
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, "..", "..", "model"))
+sys.path.insert(0, os.path.join(HERE, "..", "..", "benches"))
+import blocks  # noqa: E402
+import model_bench  # noqa: E402
+import step_measure  # noqa: E402
+import write_params  # noqa: E402
+
+GAIN = 26e-6
+RATE = 500.0
+COARSE = 1150.0
+FINE = 72.0
+HALF = 36.0
+CM = 0.45
+
+
+def trim_of(kind, code):
+    if kind == "coarse":
+        return COARSE * code * (1 + 0.001 * code)
+    if kind == "fine":
+        return FINE * code
+    if kind == "half":
+        return HALF
+    return 0.0
+
+
+def synthetic(swap=False, sign=1.0):
+    """Outputs of an ideal channel through the block schedule: known gain, droop and trim per code."""
+    frames = blocks.schedule()
+    rows = []
+    stop = blocks.stop_time(frames)
+    index = 0
+    t = 0.0
+    while t <= stop:
+        difference = 0.0
+        for kind, code, accel, rise, length in frames:
+            if rise <= t < rise + length / 2:
+                net = sign * trim_of(kind, code) + blocks.SENSITIVITY_AF_PER_G * accel
+                difference = GAIN * net * math.exp(-RATE * (t - rise))
+        outp, outn = CM - difference / 2, CM + difference / 2
+        if swap:
+            outp, outn = outn, outp
+        rows.append((t, outp, outn))
+        index += 1
+        t = index * 0.25e-6
+    return rows
+
+
+def write_table(rows, path, garble=False):
+    with open(path, "w") as handle:
+        handle.write("time v(outp) v(outn) v(mod)\n")
+        for number, (t, outp, outn) in enumerate(rows):
+            words = [f"{t:.12e}", f"{outp:.12e}", f"{outn:.12e}", "0"]
+            if garble and number == 50:
+                words[2] = "0.4.5"
+            handle.write(" ".join(words) + "\n")
+
+
+class BlocksTest(unittest.TestCase):
+    def measure(self, rows, **options):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "model_blocks.txt")
+            write_table(rows, path, **options)
+            return blocks.measure(step_measure.read_table(path), blocks.schedule(), 0.5)
+
+    def test_known_gain_droop_and_codes(self):
+        print("block figures of an ideal channel with 26 uV/aF, 2 ms droop and known codes")
+        figures = self.measure(synthetic())
+        self.assertAlmostEqual(figures["gain_uv_af"], 26.0, delta=0.05)
+        self.assertAlmostEqual(figures["droop_rate"], RATE, delta=5.0)
+        self.assertAlmostEqual(figures["output_cm"], CM, delta=1e-6)
+        for code in (1, 7, 16, 31):
+            self.assertAlmostEqual(figures[f"coarse_trim_af_{code}"], trim_of("coarse", code), delta=2.0)
+            self.assertAlmostEqual(figures[f"fine_trim_af_{code}"], trim_of("fine", code), delta=0.5)
+        self.assertAlmostEqual(figures["half_trim_af"], HALF, delta=0.5)
+        self.assertAlmostEqual(figures["fine_step_af"], FINE, delta=0.5)
+        self.assertAlmostEqual(figures["fine_span_coarse_steps"], (31 * FINE + HALF) / (COARSE * 1.031), delta=0.01)
+
+    def test_swapped_outputs_fail(self):
+        print("outputs swapped: the gain frame's step is negative and must fail")
+        with self.assertRaises(blocks.BlocksError):
+            self.measure(synthetic(swap=True))
+
+    def test_trim_on_wrong_sign_reads_negative(self):
+        print("plate charge of the wrong sign reads as a negative trim")
+        figures = self.measure(synthetic(sign=-1.0))
+        self.assertLess(figures["coarse_trim_af_31"], -30000)
+
+    def test_garbled_table_fails(self):
+        print("garbled table must fail")
+        with self.assertRaises(step_measure.MeasureError):
+            self.measure(synthetic(), garble=True)
+
+    def test_missing_table_fails(self):
+        print("missing table must fail")
+        with self.assertRaises(step_measure.MeasureError):
+            step_measure.read_table("/nonexistent/model_blocks.txt")
+
+
+class ParamsTest(unittest.TestCase):
+    def figures_text(self, drop=None, extra=""):
+        lines = ["vref = 0.5", "gain_uv_af = 25", "droop_rate = 100", "output_cm = 0.45",
+                 "cds_gain = 0.92", "offset_mv = -1.5", "half_trim_af = 36"]
+        lines += [f"coarse_trim_af_{code} = {1150 * code}" for code in range(32)]
+        lines += [f"fine_trim_af_{code} = {72 * code}" for code in range(32)]
+        return "\n".join(line for line in lines if not line.startswith(f"{drop} ")) + "\n" + extra
+
+    def params(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "figures.log")
+            with open(path, "w") as handle:
+                handle.write(text)
+            return dict(write_params.parameters(write_params.read_figures([path])))
+
+    def test_known_values(self):
+        print("parameters from known figures: Cf from vref over the gain, SI units")
+        params = self.params(self.figures_text())
+        self.assertAlmostEqual(params["feedback_cap"], 0.5 / 25e12, delta=1e-18)
+        self.assertAlmostEqual(params["comparator_offset"], -1.5e-3, delta=1e-9)
+        self.assertAlmostEqual(params["coarse_trim_31"], 31 * 1150e-18, delta=1e-21)
+        self.assertAlmostEqual(params["half_trim"], 36e-18, delta=1e-21)
+        self.assertEqual(len(params), 6 + 64 + 1)
+
+    def test_missing_figure_fails(self):
+        print("a missing figure must fail")
+        with self.assertRaises(write_params.ParamsError):
+            self.params(self.figures_text(drop="fine_trim_af_17"))
+
+    def test_garbled_figure_fails(self):
+        print("a garbled figure must fail")
+        with self.assertRaises(write_params.ParamsError):
+            self.params(self.figures_text(extra="cds_gain = 0.9x\n"))
+
+    def test_conflicting_figure_fails(self):
+        print("a figure printed twice with two values must fail")
+        with self.assertRaises(write_params.ParamsError):
+            self.params(self.figures_text(extra="cds_gain = 0.5\n"))
+
+    def test_negative_gain_fails(self):
+        print("a negative gain must fail")
+        with self.assertRaises(write_params.ParamsError):
+            self.params(self.figures_text().replace("gain_uv_af = 25", "gain_uv_af = -25"))
+
+
+class AgreementTest(unittest.TestCase):
+    def test_largest_difference_both_orders(self):
+        print("agreement picks the largest difference and the model's largest residual, in both orders")
+        model = {"-0.2": 10.0, "0": -50.0, "0.2": 30.0}
+        transistors = {"-0.2": -20.0, "0": -40.0, "0.2": 35.0}
+        self.assertEqual(model_bench.agreement(model, transistors), (30.0, -50.0))
+        self.assertEqual(model_bench.agreement(transistors, model), (30.0, -40.0))
+
+    def test_signed_worst(self):
+        print("the model's residual keeps its sign")
+        self.assertEqual(model_bench.agreement({"0": 60.0, "0.2": -20.0}, {"0": 0.0, "0.2": 0.0})[1], 60.0)
+        self.assertEqual(model_bench.agreement({"0": -60.0, "0.2": 20.0}, {"0": 0.0, "0.2": 0.0})[1], -60.0)
+
+    def test_different_imbalances_fail(self):
+        print("runs over different imbalances must fail")
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.agreement({"0": 1.0}, {"0.2": 1.0})
+
+    def test_printed_missing_fails(self):
+        print("a deck that printed no figure must fail")
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.printed("gain = 1\n", "cds_gain", "test")
+        self.assertEqual(model_bench.printed("cds_gain = 9.2e-01\n", "cds_gain", "test"), 0.92)
+
+
+if __name__ == "__main__":
+    unittest.main()
