@@ -39,7 +39,7 @@ class BlocksError(Exception):
 def schedule():
     """Frames in order: (kind, code, acceleration in g, rise time, length)."""
     frames = [("droop", 0, GAIN_G, FIRST_RISE, LONG_FRAME)]
-    plan = [("gain", 0, GAIN_G)]
+    plan = [("gain", 0, GAIN_G), ("zero", 0, 0.0)]
     for code in range(1, CODES):
         plan.append(("coarse", code, -code * COARSE_STEP_AF / SENSITIVITY_AF_PER_G))
     plan.append(("half", 0, -0.5 * FINE_STEP_AF / SENSITIVITY_AF_PER_G))
@@ -170,6 +170,10 @@ def measure(table, frames, vref):
             figures[f"{kind}_trim_af_{code}"] = trim
         elif kind == "half":
             figures["half_trim_af"] = trim
+        elif kind == "zero":
+            figures["input_offset_af"] = trim
+    if "input_offset_af" not in figures:
+        raise BlocksError("no frame with every plate at vss")
     for name in ("coarse", "fine"):
         for code in range(CODES):
             if f"{name}_trim_af_{code}" not in figures:

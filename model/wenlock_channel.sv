@@ -35,6 +35,7 @@ module wenlock_channel (
   real feedback_cap;
   real droop_rate;
   real output_cm;
+  real input_offset;
   real cds_gain;
   real comparator_offset;
   real decision_noise;
@@ -101,6 +102,7 @@ module wenlock_channel (
     feedback_cap      = lookup("feedback_cap");
     droop_rate        = lookup("droop_rate");
     output_cm         = lookup("output_cm");
+    input_offset      = lookup("input_offset");
     cds_gain          = lookup("cds_gain");
     comparator_offset = lookup("comparator_offset");
     decision_noise    = lookup("decision_noise");
@@ -129,10 +131,10 @@ module wenlock_channel (
     return trim_p - trim_n;
   endfunction
 
-  // Differential charge into sp less sn from the sensor and the trim plates
+  // Differential charge into sp less sn from the sensor, the channel's own offset and the trim plates
   // The trim tables hold plate charge over vref, so the trim charge scales with the reference.
   function automatic real charge();
-    return (sp - sn) * (vref - excb) + trim_net() * vref;
+    return (sp - sn + input_offset) * (vref - excb) + trim_net() * vref;
   endfunction
 
   // Bring the step up to now: droop through Rf Cf, new charge over Cf, or the Cf reset

@@ -85,6 +85,11 @@ def summary(rows):
     }
 
 
+def exit_status(missing, optional):
+    """Missing transistor points fail the sweep unless they were made optional."""
+    return 0 if not missing or optional else 1
+
+
 def plot(rows, points, missing, output, title):
     import matplotlib
     matplotlib.use("Agg")
@@ -142,10 +147,10 @@ def main(argv=None):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     for imbalance, residual in points:
         print(f"transistors at imbalance {imbalance:+.4f}: {residual:.2f} aF")
-    if missing and not args.optional_transistors:
+    status = exit_status(missing, args.optional_transistors)
+    if status:
         print("plot_sweep: the transistor points are missing", file=sys.stderr)
-        return 1
-    return 0
+    return status
 
 
 if __name__ == "__main__":

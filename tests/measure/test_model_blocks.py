@@ -20,6 +20,7 @@ COARSE = 1150.0
 FINE = 72.0
 HALF = 36.0
 CM = 0.45
+OFFSET = -4.0
 
 
 def trim_of(kind, code):
@@ -29,6 +30,8 @@ def trim_of(kind, code):
         return FINE * code
     if kind == "half":
         return HALF
+    if kind == "zero":
+        return OFFSET
     return 0.0
 
 
@@ -81,6 +84,7 @@ class BlocksTest(unittest.TestCase):
             self.assertAlmostEqual(figures[f"coarse_trim_af_{code}"], trim_of("coarse", code), delta=2.0)
             self.assertAlmostEqual(figures[f"fine_trim_af_{code}"], trim_of("fine", code), delta=0.5)
         self.assertAlmostEqual(figures["half_trim_af"], HALF, delta=0.5)
+        self.assertAlmostEqual(figures["input_offset_af"], OFFSET, delta=0.5)
         self.assertAlmostEqual(figures["fine_step_af"], FINE, delta=0.5)
         self.assertAlmostEqual(figures["fine_span_coarse_steps"], (31 * FINE + HALF) / (COARSE * 1.031), delta=0.01)
 
@@ -107,7 +111,7 @@ class BlocksTest(unittest.TestCase):
 
 class ParamsTest(unittest.TestCase):
     def figures_text(self, drop=None, extra=""):
-        lines = ["vref = 0.5", "gain_uv_af = 25", "droop_rate = 100", "output_cm = 0.45",
+        lines = ["vref = 0.5", "gain_uv_af = 25", "droop_rate = 100", "output_cm = 0.45", "input_offset_af = 2",
                  "cds_gain = 0.92", "offset_mv = -1.5", "half_trim_af = 36"]
         lines += [f"coarse_trim_af_{code} = {1150 * code}" for code in range(32)]
         lines += [f"fine_trim_af_{code} = {72 * code}" for code in range(32)]
@@ -127,7 +131,7 @@ class ParamsTest(unittest.TestCase):
         self.assertAlmostEqual(params["comparator_offset"], -1.5e-3, delta=1e-9)
         self.assertAlmostEqual(params["coarse_trim_31"], 31 * 1150e-18, delta=1e-21)
         self.assertAlmostEqual(params["half_trim"], 36e-18, delta=1e-21)
-        self.assertEqual(len(params), 6 + 64 + 1)
+        self.assertEqual(len(params), 7 + 64 + 1)
 
     def test_missing_figure_fails(self):
         print("a missing figure must fail")

@@ -1,0 +1,83 @@
+# Real-number channel model
+
+`wenlock_channel.sv` is an event-driven SystemVerilog model of the transistor-level channel, with the same ports in the same order. It follows the charge on the two summing nodes and turns it into the outputs, the sampler's difference and the comparator's decision. Its parameters come from block runs of the transistors at one corner, so a chip simulation sees the gain, trim steps and offset of that corner.
+
+## Equations
+
+The rotor is driven with vref − excb. The differential charge into the summing nodes is
+
+Q = (C+ − C−)·(vref − excb) + (T_p − T_n)·vref
+
+where T_p and T_n are the trims on each side, each the plate charge of its code over vref. A plate carries charge only while its enable and mod are both high, as the channel's AND gates do. The coarse plate gives coarse_trim[coarse], and the fine plate gives fine_trim[fine], plus half_trim while half is high.
+
+Every change of Q steps the output difference outn − outp by ΔQ/feedback_cap. Between changes the step droops through Rf·Cf as exp(−t·droop_rate). While rst_n is low or amp_rst is high the Cf reset holds the step at zero, so the outputs sit at output_cm. The outputs are clipped to vss and vdd.
+
+The sampler takes its high sample at the fall of cds_rst and compares at the rise of strobe. The comparator sees cds_gain·(V_hi − V_lo) of outn − outp, and cmp is 1 when that exceeds comparator_offset. cmp is held until the next strobe, and is low while cmp_en is low. A seeded noise term is added to the outputs and drawn afresh at each sample, with an rms of decision_noise/√2 referred to the sensor, because a decision takes two uncorrelated samples.
+
+## Ports
+
+| port | direction | type | meaning |
+|---|---|---|---|
+| vdd, vss | input | real | supply voltages, V |
+| vref | input | real | DAC reference and excitation amplitude, V |
+| ibias | input | real | reference current, A (not used by the model) |
+| excb | input | real | complementary excitation, V |
+| mod | input | logic | excitation phase |
+| rst_n | input | logic | power-on reset, active low |
+| sp, sn | input | real | sensor capacitance from the rotor to each stator, F |
+| outp, outn | output | real | charge-amplifier outputs, V |
+| cmp | output | logic | comparator decision, 1 when C+ > C− net of the trim |
+| coarse[4:0], fine[4:0], half | input | logic | DAC codes and the half-step leg |
+| sel_cp, sel_cn, sel_fp, sel_fn | input | logic | plate enables |
+| cds_rst, amp_rst, strobe, cmp_en | input | logic | sampler reset, Cf reset, strobe, comparator power |
+
+## Parameters
+
+The model reads its parameters at time 0 from the file named by `+params=PATH` and stops with `$fatal` when the file or any parameter is missing. Each line holds a name and a value in SI units, and lines that start with `#` are comments.
+
+| name | unit | taken from |
+|---|---|---|
+| feedback_cap | F | vref over the gain of the long frame in benches/model_blocks.sp |
+| droop_rate | 1/s | decay of that step from 9 µs to 19.5 µs after the edge |
+| output_cm | V | output common mode with the Cf reset just opened |
+| coarse_trim_0 to coarse_trim_31 | F | plate charge of each coarse code over vref, through the charge amplifier |
+| fine_trim_0 to fine_trim_31 | F | plate charge of each fine code over vref, half step off |
+| half_trim | F | plate charge of fine code 0 with the half step, over vref |
+| cds_gain | | cds_gain of benches/cds.sp |
+| comparator_offset | V | offset_mv of benches/offset.sp at the run's seed |
+| decision_noise | F | decision_noise_af of the noise bench at tt, 34.9 aF |
+
+Code 0 of each range is zero by construction, because a plate whose code is zero stays at vss.
+
+| plusarg | effect |
+|---|---|
+| +params=PATH | parameter file, required |
+| +seed=N | seed of the output noise (default 1) |
+| +noiseless | no output noise |
+| +tick_ns=T | refresh of the outputs between events, 250 ns by default, 0 for none |
+
+`tests/cases/model_tt.params` is a parameter file for tt that the logic testbench can use. It is written by `model/write_params.py`, and its first lines say from which runs.
+
+## Block run
+
+`benches/model_blocks.sp` runs the whole channel with the codes, plate enables, Cf reset and excitation from bench sources (written per run by `model/blocks.py` into model_codes.spice), the sampler in reset and the comparator off. The first frame is 40 µs long and carries 25 g of acceleration (5 fF), which gives the gain and the droop. The 10 µs frames that follow step each code in turn. The sensor's acceleration input is set against each code's nominal trim, so that the output stays within its linear swing, and each code's trim is the remaining step over the step of a 25 g frame at the same sample time, plus the acceleration that was set against it. Because a buffer woken from code 0 settles too slowly for a 10 µs frame, each range holds the code of its first frame while its plates are disabled.
+
+## Benches and rows
+
+`signoff sim signoff/wenlock.toml model_blocks --corner tt --samples 0` runs the block runs alone and prints the figures and every parameter (as param_NAME). `signoff sim signoff/wenlock.toml model --corner tt --samples 0` adds the model's calibration with `rtl/trim_ctrl.sv` in Icarus at imbalances −0.2, 0 and +0.2, and one transistor calibration at each (the deck of benches/calib.sp, measured by benches/step_measure.py). The model runs without noise there, because the transistor transient is noiseless.
+
+| figure | meaning | row |
+|---|---|---|
+| model.residual_error_af | largest absolute difference of the residuals over the three imbalances | model_agreement, at most 100 aF |
+| model.residual_af | the model's residual of largest magnitude, signed | |
+| model_blocks.fine_step_af | fine code 31 over 31 | model_fine_step, at most 80 aF |
+| model_blocks.fine_span_coarse_steps | fine code 31 with the half step, over one coarse step | model_fine_span, at least 1.53 |
+| model_blocks.coarse_trim_af_31 | trim of coarse code 31 | model_coarse_range, at least 31000 aF |
+
+## Sweep
+
+`make sweep` runs `model/sweep_tb.sv`, which calibrates the model 10,000 times in one Icarus run, at imbalances evenly spread over ±0.2, each with its own noise seed and a comparator offset drawn from a normal distribution of OFFSET_SIGMA_MV (2.447 mV, the comparator_offset row at tt). Each residual is the net charge over vref with the plates up after done. `scripts/plot_sweep.py` draws doc/residual_sweep.png with the trim_tt and trim_small points at tt from the spec/values.csv given by VALUES. Without that file the legend says so and the target fails, unless you pass `SWEEP_FLAGS=--optional-transistors`.
+
+```
+make sweep VALUES=path/to/spec/values.csv
+```
