@@ -53,6 +53,7 @@ module logic_tb;
   real feedback_cap;
   real cds_gain;
   real comparator_offset;
+  real input_offset;
   real decision_noise;
   bit  noiseless;
   real quantization;
@@ -158,6 +159,7 @@ module logic_tb;
     feedback_cap = lookup("feedback_cap");
     cds_gain = lookup("cds_gain");
     comparator_offset = lookup("comparator_offset");
+    input_offset = lookup("input_offset");
     decision_noise = lookup("decision_noise");
     noiseless = $test$plusargs("noiseless");
     if (feedback_cap <= 0.0 || cds_gain <= 0.0) $fatal(1, "logic_tb: feedback_cap and cds_gain must be positive");
@@ -177,6 +179,7 @@ module logic_tb;
     offset_referred = comparator_offset * feedback_cap / (cds_gain * vref);
     noise_allowance = noiseless ? 0.0 : NOISE_SIGMAS * decision_noise;
     allowance = quantization + magnitude(offset_referred) + noise_allowance + ROUNDING;
+    $display("input offset %0.2f aF, nulled with the sensor's imbalance", input_offset * 1e18);
     $display("residual allowance %0.2f aF: half-step centring %0.2f aF, offset %0.2f aF, noise %0.2f aF",
              allowance * 1e18, quantization * 1e18, offset_referred * 1e18, noise_allowance * 1e18);
     if (noiseless) $display("the model runs noiseless");
@@ -185,12 +188,13 @@ module logic_tb;
   endtask
 
   // Take C+ - C- net of the trim from the model's tables
+  // The channel's own input offset adds to the sensor's, and the trim nulls both.
   function automatic real net_imbalance();
     real fine_total, trim_p, trim_n;
     fine_total = fine_table[fine] + (half ? half_trim : 0.0);
     trim_p = (sel_cp ? coarse_table[coarse] : 0.0) + (sel_fp ? fine_total : 0.0);
     trim_n = (sel_cn ? coarse_table[coarse] : 0.0) + (sel_fn ? fine_total : 0.0);
-    return sp - sn + trim_p - trim_n;
+    return sp - sn + input_offset + trim_p - trim_n;
   endfunction
 
   function automatic real magnitude(input real value);
@@ -296,8 +300,10 @@ module logic_tb;
     check({name, " residual"}, residual <= allowance && residual >= -allowance,
           $sformatf("%0.1f aF against %0.1f aF (pol %0b coarse %0d fine %0d half %0b, phase %0d)",
                     residual * 1e18, allowance * 1e18, pol, coarse, fine, half, phase));
-    if (magnitude(sp - sn) > magnitude(offset_referred) + noise_allowance)
-      check({name, " pol"}, pol === (sp > sn), $sformatf("pol %b for C+ - C- = %0.1f aF", pol, (sp - sn) * 1e18));
+    if (magnitude(sp - sn + input_offset) > magnitude(offset_referred) + noise_allowance)
+      check({name, " pol"}, pol === (sp - sn + input_offset > 0.0),
+            $sformatf("pol %b for C+ - C- = %0.1f aF and an input offset of %0.1f aF", pol, (sp - sn) * 1e18,
+                      input_offset * 1e18));
     check({name, " half at done"}, half_at_done, $sformatf("half %b sel_fp %b sel_fn %b", half, sel_fp, sel_fn));
     check({name, " half off in fine search"}, half_errors == 0 && strobes == 11,
           $sformatf("%0d clocks with the half step on, %0d strobes", half_errors, strobes));
