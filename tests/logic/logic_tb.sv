@@ -373,6 +373,8 @@ module logic_tb;
     fault_at = $realtime;
     #1;
     at_fault = {pol, coarse, fine, half};
+    $display("  fault %b %0.1f clocks after the last mod edge: pol %b coarse %0d fine %0d half %b",
+             fault, (fault_at - stopped_at) / CLOCK_NS, pol, coarse, fine, half);
     check({name, " fault"}, fault === 1'b1 && !done && !cmp_en && fault_at - stopped_at >= 31 * CLOCK_NS
           && fault_at - stopped_at <= 34 * CLOCK_NS,
           $sformatf("fault %b done %b cmp_en %b %0.1f clocks after the last mod edge",
