@@ -398,7 +398,7 @@ module logic_tb;
     wait_clocks(2 * FRAME);
   endtask
 
-  // List the grid, then each coarse threshold with a fine step either side
+  // List the grid, then each coarse threshold of the net imbalance with a fine step either side
   real points[$];
 
   function automatic void sweep_points();
@@ -406,13 +406,12 @@ module logic_tb;
     for (int code = 1; code < 32; code++) begin
       real threshold;
       threshold = coarse_table[code] + fine_table[8] + half_trim;
-      for (int quarter = -4; quarter <= 4; quarter += 2) begin
-        real value;
-        value = (threshold + 0.5 * quarter / 2.0 * fine_step) / C0;
-        if (value <= RANGE) begin
-          points.push_back(value);
-          points.push_back(-value);
-        end
+      for (int halves = -2; halves <= 2; halves++) begin
+        real above, below;
+        above = (threshold + 0.5 * halves * fine_step - input_offset) / C0;
+        below = (-threshold - 0.5 * halves * fine_step - input_offset) / C0;
+        if (above <= RANGE) points.push_back(above);
+        if (below >= -RANGE) points.push_back(below);
       end
     end
   endfunction
