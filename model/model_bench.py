@@ -17,6 +17,7 @@ import step_measure  # noqa: E402
 import write_params  # noqa: E402
 
 IMBALANCES = ["-0.2", "0", "0.2"]
+NARROW_SPAN_MV = 1.0
 VREF = 0.5
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=", re.IGNORECASE)
@@ -129,6 +130,21 @@ def printed(text, name, source):
         raise BenchError(f"{source} printed {name} = {values[-1]}")
 
 
+def comparator_offset(folder, vcmc):
+    """Comparator offset at the sampler's common mode, refined on a narrow ramp where it fits."""
+    # The ramp of benches/offset.sp moves 0.125 mV between strobes, about 5 aF at the sensor,
+    # which is as much as the model must resolve near a tie, so a small offset is taken again
+    # on a ramp ten times narrower.
+    params = {"vcm": f"{vcmc:.6g}"}
+    log = ngspice(compose("benches/offset.sp", folder, "offset", params), folder, "offset", None)
+    offset = printed(log, "offset_mv", "the comparator run")
+    if abs(offset) < NARROW_SPAN_MV * 0.8:
+        params["span"] = f"{NARROW_SPAN_MV}m"
+        log = ngspice(compose("benches/offset.sp", folder, "offset_narrow", params), folder, "offset_narrow", None)
+        offset = printed(log, "offset_mv", "the narrow comparator run")
+    return offset
+
+
 def extract(folder):
     """Figures of the block runs, then the parameter file."""
     with open(os.path.join(folder, "model_codes.spice"), "w") as handle:
@@ -141,10 +157,12 @@ def extract(folder):
     except (blocks.BlocksError, step_measure.MeasureError) as error:
         raise BenchError(f"block run: {error}")
 
-    log = ngspice(compose("benches/cds.sp", folder, "cds"), folder, "cds", None)
+    # The sampler's bench drifts its input by default, which would read as an offset
+    log = ngspice(compose("benches/cds.sp", folder, "cds", {"drift": 0}), folder, "cds", None)
     figures["cds_gain"] = printed(log, "cds_gain", "the sampler run")
-    log = ngspice(compose("benches/offset.sp", folder, "offset"), folder, "offset", None)
-    figures["offset_mv"] = printed(log, "offset_mv", "the comparator run")
+    figures["cds_offset_mv"] = printed(log, "cds_offset_mv", "the sampler run")
+    figures["vcmc"] = printed(log, "vcmc_level", "the sampler run")
+    figures["offset_mv"] = comparator_offset(folder, figures["vcmc"])
 
     path = os.path.join(folder, "model.params")
     try:

@@ -37,6 +37,7 @@ module wenlock_channel (
   real output_cm;
   real input_offset;
   real cds_gain;
+  real sampler_offset;
   real comparator_offset;
   real decision_noise;
   real coarse_trim [32];
@@ -104,6 +105,7 @@ module wenlock_channel (
     output_cm         = lookup("output_cm");
     input_offset      = lookup("input_offset");
     cds_gain          = lookup("cds_gain");
+    sampler_offset    = lookup("sampler_offset");
     comparator_offset = lookup("comparator_offset");
     decision_noise    = lookup("decision_noise");
     half_trim         = lookup("half_trim");
@@ -177,7 +179,7 @@ module wenlock_channel (
   // Sampler output: zero while its reset holds the comparator side at vcmc
   function automatic real sampled();
     if (cds_rst) return 0.0;
-    return cds_gain * (held - (outn - outp));
+    return cds_gain * (held - (outn - outp)) + sampler_offset;
   endfunction
 
   // Follow every input that moves charge

@@ -60,6 +60,7 @@ def parameters(figures):
         ("output_cm", need(figures, "output_cm")),
         ("input_offset", need(figures, "input_offset_af") * 1e-18),
         ("cds_gain", need(figures, "cds_gain")),
+        ("sampler_offset", need(figures, "cds_offset_mv") * 1e-3),
         ("comparator_offset", need(figures, "offset_mv") * 1e-3),
         ("decision_noise", DECISION_NOISE_AF * 1e-18),
     ]

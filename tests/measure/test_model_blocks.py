@@ -112,7 +112,7 @@ class BlocksTest(unittest.TestCase):
 class ParamsTest(unittest.TestCase):
     def figures_text(self, drop=None, extra=""):
         lines = ["vref = 0.5", "gain_uv_af = 25", "droop_rate = 100", "output_cm = 0.45", "input_offset_af = 2",
-                 "cds_gain = 0.92", "offset_mv = -1.5", "half_trim_af = 36"]
+                 "cds_gain = 0.92", "cds_offset_mv = 0.2", "offset_mv = -1.5", "half_trim_af = 36"]
         lines += [f"coarse_trim_af_{code} = {1150 * code}" for code in range(32)]
         lines += [f"fine_trim_af_{code} = {72 * code}" for code in range(32)]
         return "\n".join(line for line in lines if not line.startswith(f"{drop} ")) + "\n" + extra
@@ -129,9 +129,10 @@ class ParamsTest(unittest.TestCase):
         params = self.params(self.figures_text())
         self.assertAlmostEqual(params["feedback_cap"], 0.5 / 25e12, delta=1e-18)
         self.assertAlmostEqual(params["comparator_offset"], -1.5e-3, delta=1e-9)
+        self.assertAlmostEqual(params["sampler_offset"], 0.2e-3, delta=1e-9)
         self.assertAlmostEqual(params["coarse_trim_31"], 31 * 1150e-18, delta=1e-21)
         self.assertAlmostEqual(params["half_trim"], 36e-18, delta=1e-21)
-        self.assertEqual(len(params), 7 + 64 + 1)
+        self.assertEqual(len(params), 8 + 64 + 1)
 
     def test_missing_figure_fails(self):
         print("a missing figure must fail")

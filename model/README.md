@@ -6,13 +6,13 @@
 
 The rotor is driven with vref − excb. The differential charge into the summing nodes is
 
-Q = (C+ − C−)·(vref − excb) + (T_p − T_n)·vref
+Q = (C+ − C− + input_offset)·(vref − excb) + (T_p − T_n)·vref
 
-where T_p and T_n are the trims on each side, each the plate charge of its code over vref. A plate carries charge only while its enable and mod are both high, as the channel's AND gates do. The coarse plate gives coarse_trim[coarse], and the fine plate gives fine_trim[fine], plus half_trim while half is high.
+where input_offset is the channel's own imbalance with every plate at vss, and T_p and T_n are the trims on each side, each the plate charge of its code over vref. A plate carries charge only while its enable and mod are both high, as the channel's AND gates do. The coarse plate gives coarse_trim[coarse], and the fine plate gives fine_trim[fine], plus half_trim while half is high.
 
 Every change of Q steps the output difference outn − outp by ΔQ/feedback_cap. Between changes the step droops through Rf·Cf as exp(−t·droop_rate). While rst_n is low or amp_rst is high the Cf reset holds the step at zero, so the outputs sit at output_cm. The outputs are clipped to vss and vdd.
 
-The sampler takes its high sample at the fall of cds_rst and compares at the rise of strobe. The comparator sees cds_gain·(V_hi − V_lo) of outn − outp, and cmp is 1 when that exceeds comparator_offset. cmp is held until the next strobe, and is low while cmp_en is low. A seeded noise term is added to the outputs and drawn afresh at each sample, with an rms of decision_noise/√2 referred to the sensor, because a decision takes two uncorrelated samples.
+The sampler takes its high sample at the fall of cds_rst and compares at the rise of strobe. The comparator sees cds_gain·(V_hi − V_lo) of outn − outp plus sampler_offset, and cmp is 1 when that exceeds comparator_offset. cmp is held until the next strobe, and is low while cmp_en is low. A seeded noise term is added to the outputs and drawn afresh at each sample, with an rms of decision_noise/√2 referred to the sensor, because a decision takes two uncorrelated samples.
 
 ## Ports
 
@@ -40,14 +40,16 @@ The model reads its parameters at time 0 from the file named by `+params=PATH` a
 | feedback_cap | F | vref over the gain of the long frame in benches/model_blocks.sp |
 | droop_rate | 1/s | decay of that step from 9 µs to 19.5 µs after the edge |
 | output_cm | V | output common mode with the Cf reset just opened |
+| input_offset | F | step of a frame with no acceleration and every plate at vss, over the gain |
 | coarse_trim_0 to coarse_trim_31 | F | plate charge of each coarse code over vref, through the charge amplifier |
 | fine_trim_0 to fine_trim_31 | F | plate charge of each fine code over vref, half step off |
 | half_trim | F | plate charge of fine code 0 with the half step, over vref |
-| cds_gain | | cds_gain of benches/cds.sp |
-| comparator_offset | V | offset_mv of benches/offset.sp at the run's seed |
+| cds_gain | | cds_gain of benches/cds.sp, run without its input drift |
+| sampler_offset | V | cds_offset_mv of the same run |
+| comparator_offset | V | offset_mv of benches/offset.sp at the run's seed, with its input common mode at the vcmc of the sampler run |
 | decision_noise | F | decision_noise_af of the noise bench at tt, 34.9 aF |
 
-Code 0 of each range is zero by construction, because a plate whose code is zero stays at vss.
+Code 0 of each range is zero by construction, because a plate whose code is zero stays at vss. The ramp of benches/offset.sp moves 0.125 mV between strobes, about 5 aF at the sensor, so an offset below 0.8 mV is taken again on a ramp of ±1 mV.
 
 | plusarg | effect |
 |---|---|
