@@ -41,7 +41,7 @@ xchannel vdd vss vref ibias excb mod rst_n sp sn outp outn cmp
 .option method=gear reltol=1e-4 abstol=1e-14
 
 * The operating point of the channel does not converge, so the supplies ramp from zero.
-.tran 0.25u {stop_at} uic
+.tran 0.5u {stop_at} uic
 
 .control
 save v(outp) v(outn) v(mod)

@@ -15,20 +15,18 @@ COARSE_STEP_AF = 36800.0 / 32
 FINE_STEP_AF = 2300.0 / 32
 CODES = 32
 
-# Long frame for the gain and the droop, then short frames for the codes
+# Frames follow the calibration's schedule, so that each code's plate charge is read as a decision
+# sees it: codes change and the Cf reset closes at R12, the reset opens at R13, and the high
+# sample is taken at R4.
 FIRST_RISE = 41.25e-6
-LONG_FRAME = 40e-6
-SHORT_FRAME = 10e-6
+FRAME = 40e-6
 RESET_CLOSE = -8.75e-6
 RESET_OPEN = -6.25e-6
-SHORT_RESET_CLOSE = -3.5e-6
-SHORT_RESET_OPEN = -2.0e-6
-CODE_CHANGE = -4.0e-6
+CODE_CHANGE = -8.75e-6
 BEFORE = -0.25e-6
 DROOP_EARLY = 9.0e-6
 DROOP_LATE = 19.5e-6
-GAIN_SAMPLE = 11.25e-6
-SHORT_SAMPLE = 4.75e-6
+SAMPLE = 11.25e-6
 EDGE = 5e-9
 
 
@@ -38,7 +36,7 @@ class BlocksError(Exception):
 
 def schedule():
     """Frames in order: (kind, code, acceleration in g, rise time, length)."""
-    frames = [("droop", 0, GAIN_G, FIRST_RISE, LONG_FRAME)]
+    frames = [("droop", 0, GAIN_G, FIRST_RISE, FRAME)]
     plan = [("gain", 0, GAIN_G), ("zero", 0, 0.0)]
     for code in range(1, CODES):
         plan.append(("coarse", code, -code * COARSE_STEP_AF / SENSITIVITY_AF_PER_G))
@@ -46,10 +44,10 @@ def schedule():
     for code in range(1, CODES):
         plan.append(("fine", code, -code * FINE_STEP_AF / SENSITIVITY_AF_PER_G))
     plan.append(("gain", 0, GAIN_G))
-    rise = FIRST_RISE + LONG_FRAME
+    rise = FIRST_RISE + FRAME
     for kind, code, acceleration in plan:
-        frames.append((kind, code, acceleration, rise, SHORT_FRAME))
-        rise += SHORT_FRAME
+        frames.append((kind, code, acceleration, rise, FRAME))
+        rise += FRAME
     return frames
 
 
@@ -83,14 +81,13 @@ def sources(frames):
     bits = {f"{range_name}{bit}": [] for range_name in ("coarse", "fine") for bit in range(5)}
     select = {"sel_cp": [], "sel_fp": [], "half": []}
 
-    # A buffer woken from code 0 settles too slowly for a short frame, so each range holds the
-    # code of its first frame from the start, while its plates are disabled.
+    # A buffer woken from code 0 settles slowly, so each range holds the code of its first frame
+    # from the start, while its plates are disabled.
     coarse, fine, half = 1, 0, 1
     for kind, code, accel, rise, length in frames:
-        close, open_ = (RESET_CLOSE, RESET_OPEN) if length == LONG_FRAME else (SHORT_RESET_CLOSE, SHORT_RESET_OPEN)
         change = rise + CODE_CHANGE
         mod += [(rise, 1), (rise + length / 2, 0)]
-        amp_rst += [(rise + close, 1), (rise + open_, 0)]
+        amp_rst += [(rise + RESET_CLOSE, 1), (rise + RESET_OPEN, 0)]
         acceleration.append((change, accel))
         if kind == "coarse":
             coarse = code
@@ -143,8 +140,8 @@ def measure(table, frames, vref):
     if early <= 0 or late <= 0:
         raise BlocksError(f"the gain frame's step is not positive ({early:.4g} V, {late:.4g} V)")
     droop_rate = math.log(early / late) / (DROOP_LATE - DROOP_EARLY)
-    step = at(rise + GAIN_SAMPLE) - before
-    gain = step * math.exp(droop_rate * GAIN_SAMPLE) / (accel * SENSITIVITY_AF_PER_G)
+    step = at(rise + SAMPLE) - before
+    gain = step * math.exp(droop_rate * SAMPLE) / (accel * SENSITIVITY_AF_PER_G)
     figures["gain_uv_af"] = gain * 1e6
     figures["droop_rate"] = droop_rate
     if droop_rate > 0:
@@ -152,20 +149,20 @@ def measure(table, frames, vref):
     figures["output_cm"] = (step_measure.value_at(times, outp, rise + BEFORE)
                             + step_measure.value_at(times, outn, rise + BEFORE)) / 2
 
-    # Short frames: each code against the gain frames at the same sample time
+    # Each code against the gain frames at the same sample time
     steps = []
     for kind, code, accel, rise, length in frames[1:]:
-        steps.append((kind, code, accel, at(rise + SHORT_SAMPLE) - at(rise + BEFORE)))
+        steps.append((kind, code, accel, at(rise + SAMPLE) - at(rise + BEFORE)))
     gain_steps = [(step, accel) for kind, code, accel, step in steps if kind == "gain"]
     if not gain_steps:
-        raise BlocksError("no short gain frame")
-    short_gain = sum(step / (accel * SENSITIVITY_AF_PER_G) for step, accel in gain_steps) / len(gain_steps)
-    if short_gain <= 0:
-        raise BlocksError("the short gain frames' step is not positive")
+        raise BlocksError("no gain frame after the first")
+    frame_gain = sum(step / (accel * SENSITIVITY_AF_PER_G) for step, accel in gain_steps) / len(gain_steps)
+    if frame_gain <= 0:
+        raise BlocksError("the gain frames' step is not positive")
     figures["coarse_trim_af_0"] = 0.0
     figures["fine_trim_af_0"] = 0.0
     for kind, code, accel, step in steps:
-        trim = step / short_gain - accel * SENSITIVITY_AF_PER_G
+        trim = step / frame_gain - accel * SENSITIVITY_AF_PER_G
         if kind in ("coarse", "fine"):
             figures[f"{kind}_trim_af_{code}"] = trim
         elif kind == "half":

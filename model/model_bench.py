@@ -17,6 +17,10 @@ import step_measure  # noqa: E402
 import write_params  # noqa: E402
 
 IMBALANCES = ["-0.2", "0", "0.2"]
+# Ramp of benches/offset.sp: +-span over ramp_time, strobed every 2.5 us
+OFFSET_SPAN_MV = 10.0
+OFFSET_RAMP_TIME = 400e-6
+OFFSET_STROBE_PERIOD = 2.5e-6
 NARROW_SPAN_MV = 1.0
 VREF = 0.5
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -138,11 +142,20 @@ def comparator_offset(folder, vcmc):
     params = {"vcm": f"{vcmc:.6g}"}
     log = ngspice(compose("benches/offset.sp", folder, "offset", params), folder, "offset", None)
     offset = printed(log, "offset_mv", "the comparator run")
+    span = OFFSET_SPAN_MV
     if abs(offset) < NARROW_SPAN_MV * 0.8:
-        params["span"] = f"{NARROW_SPAN_MV}m"
+        span = NARROW_SPAN_MV
+        params["span"] = f"{span}m"
         log = ngspice(compose("benches/offset.sp", folder, "offset_narrow", params), folder, "offset_narrow", None)
         offset = printed(log, "offset_mv", "the narrow comparator run")
-    return offset
+
+    # The deck reads the ramp at the first high decision, so the offset lies up to one strobe's
+    # step below it: take the middle of that step.
+    return offset - strobe_step_mv(span) / 2
+
+
+def strobe_step_mv(span_mv):
+    return 2 * span_mv * OFFSET_STROBE_PERIOD / OFFSET_RAMP_TIME
 
 
 def extract(folder):

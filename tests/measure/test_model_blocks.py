@@ -173,6 +173,11 @@ class AgreementTest(unittest.TestCase):
         with self.assertRaises(model_bench.BenchError):
             model_bench.agreement({"0": 1.0}, {"0.2": 1.0})
 
+    def test_strobe_step(self):
+        print("strobe step of the offset ramp: 0.125 mV at 10 mV, 12.5 uV at 1 mV")
+        self.assertAlmostEqual(model_bench.strobe_step_mv(10.0), 0.125)
+        self.assertAlmostEqual(model_bench.strobe_step_mv(1.0), 0.0125)
+
     def test_printed_missing_fails(self):
         print("a deck that printed no figure must fail")
         with self.assertRaises(model_bench.BenchError):

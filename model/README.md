@@ -49,7 +49,7 @@ The model reads its parameters at time 0 from the file named by `+params=PATH` a
 | comparator_offset | V | offset_mv of benches/offset.sp at the run's seed, with its input common mode at the vcmc of the sampler run |
 | decision_noise | F | decision_noise_af of the noise bench at tt, 34.9 aF |
 
-Code 0 of each range is zero by construction, because a plate whose code is zero stays at vss. The ramp of benches/offset.sp moves 0.125 mV between strobes, about 5 aF at the sensor, so an offset below 0.8 mV is taken again on a ramp of ±1 mV.
+Code 0 of each range is zero by construction, because a plate whose code is zero stays at vss. The ramp of benches/offset.sp moves 0.125 mV between strobes, about 5 aF at the sensor, so an offset below 0.8 mV is taken again on a ramp of ±1 mV, and half a strobe's step is taken off the ramp's value at the first high decision.
 
 | plusarg | effect |
 |---|---|
@@ -62,7 +62,7 @@ Code 0 of each range is zero by construction, because a plate whose code is zero
 
 ## Block run
 
-`benches/model_blocks.sp` runs the whole channel with the codes, plate enables, Cf reset and excitation from bench sources (written per run by `model/blocks.py` into model_codes.spice), the sampler in reset and the comparator off. The first frame is 40 µs long and carries 25 g of acceleration (5 fF), which gives the gain and the droop. The 10 µs frames that follow step each code in turn. The sensor's acceleration input is set against each code's nominal trim, so that the output stays within its linear swing, and each code's trim is the remaining step over the step of a 25 g frame at the same sample time, plus the acceleration that was set against it. Because a buffer woken from code 0 settles too slowly for a 10 µs frame, each range holds the code of its first frame while its plates are disabled.
+`benches/model_blocks.sp` runs the whole channel with the codes, plate enables, Cf reset and excitation from bench sources (written per run by `model/blocks.py` into model_codes.spice), the sampler in reset and the comparator off. Every frame follows the calibration's schedule (40 µs, codes changed and the Cf reset closed at R12, high sample at R4). The first frame carries 25 g of acceleration (5 fF), which gives the gain and the droop. The frames that follow step each code in turn. The sensor's acceleration input is set against each code's nominal trim, so that the output stays within its linear swing, and each code's trim is the remaining step over the step of a 25 g frame at the same sample time, plus the acceleration that was set against it. Because a buffer woken from code 0 settles slowly, each range holds the code of its first frame while its plates are disabled.
 
 ## Benches and rows
 
