@@ -26,7 +26,8 @@ CORNER    ?= tt
 
 need = $(if $(shell command -v $(1)),,$(error $(1) is not on PATH))
 
-.PHONY: all netlists cosim layout layout-picture lint rtl-test measure-test flow flow-test calib sim signoff test crossings recalibration clean
+.PHONY: all netlists cosim layout layout-picture lint rtl-test measure-test flow flow-test reset-test logic-test \
+  logic-figures-test calib sim signoff test crossings recalibration sweep clean
 
 all: netlists cosim layout
 
@@ -86,6 +87,29 @@ rtl-test: lint
 	iverilog -g2012 -Wall -o $(BUILD)/rtl/trim_ctrl_tb $(RTL) tests/rtl/trim_ctrl_tb.sv
 	vvp -n $(BUILD)/rtl/trim_ctrl_tb
 
+# Controller reset test and bench around the channel model, in Icarus
+LOGIC_DIR    ?= $(BUILD)/logic
+LOGIC_PARAMS ?= tests/cases/model_tt.params
+LOGIC_SEED   ?= 1
+LOGIC_PLUSARGS ?=
+
+reset-test:
+	$(call need,iverilog)
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -Wall -o $(LOGIC_DIR)/reset_tb $(RTL) tests/logic/reset_tb.sv
+	vvp -n $(LOGIC_DIR)/reset_tb
+
+logic-test:
+	$(call need,iverilog)
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -Wall -o $(LOGIC_DIR)/logic_tb model/wenlock_channel.sv $(RTL) tests/logic/logic_tb.sv
+	vvp -n $(LOGIC_DIR)/logic_tb +params=$(LOGIC_PARAMS) +seed=$(LOGIC_SEED) $(LOGIC_PLUSARGS) \
+	  +misses=tests/cases/logic_known_misses.txt
+
+# Tests of the logic bench's figure reader
+logic-figures-test:
+	python3 -m unittest discover -s tests/logic -t tests/logic -v
+
 # Tests of the project's own measurement code
 measure-test:
 	python3 -m unittest discover -s tests/measure -t . -v
@@ -132,13 +156,34 @@ recalibration: all
 	  --listing "make recalibration" --log $(BUILD)/recalibration.log > $(BUILD)/recalibration.rst
 	@tail -3 $(BUILD)/recalibration.log
 
+# Residual sweep of the real-number model at tt, outside CI
+# OFFSET_SIGMA_MV is the comparator_offset row at tt, and VALUES the spec/values.csv of the signoff run
+# whose trim_tt and trim_small points are drawn over the sweep.
+SWEEP_CASES     ?= 10000
+SWEEP_SEED      ?= 1
+OFFSET_SIGMA_MV ?= 2.447
+MODEL_PARAMS    ?= tests/cases/model_tt.params
+VALUES          ?= build/signoff/wenlock/spec/values.csv
+SWEEP_FLAGS     ?=
+sweep:
+	$(call need,iverilog)
+	@mkdir -p $(BUILD)/sweep
+	@start=$$(date +%s); \
+	iverilog -g2012 -o $(BUILD)/sweep/sweep_tb model/wenlock_channel.sv model/sweep_tb.sv $(RTL) && \
+	vvp -n $(BUILD)/sweep/sweep_tb +params=$(MODEL_PARAMS) +cases=$(SWEEP_CASES) +sweep_seed=$(SWEEP_SEED) \
+	  +offset_sigma_mv=$(OFFSET_SIGMA_MV) +tick_ns=0 +out=$(BUILD)/sweep/residuals.txt && \
+	python3 scripts/plot_sweep.py $(BUILD)/sweep/residuals.txt doc/residual_sweep.png --transistors $(VALUES) $(SWEEP_FLAGS); \
+	status=$$?; \
+	echo "sweep: $(SWEEP_CASES) cases in $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
 # Sign-off, every check of every configuration
 signoff: all
 	$(call need,signoff)
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # What CI runs
-test: all rtl-test measure-test flow-test
+test: all measure-test flow-test logic-figures-test
 	@echo "== pending rows"
 	@cat signoff/pending
 	$(MAKE) signoff
