@@ -140,7 +140,8 @@ module trim_ctrl (
               strobe  <= 1'b0;
               amp_rst <= 1'b0;
             end
-            DECIDE: begin
+            // A frame in which mod never fell has no low sample, so it decides nothing
+            DECIDE: if (!mod_q) begin
               cds_rst <= 1'b1;
               amp_rst <= 1'b1;
               step    <= step + 4'd1;
