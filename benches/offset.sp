@@ -32,6 +32,10 @@ xcmp vdd vss inp inn strobe cmp_en ib out comparator
 .tran 20n {ramp_time}
 
 .control
+* Stop at the first high decision, which is all that the offset needs. On the extracted
+* comparator some seeds stall with a time step too small at later decisions, at larger overdrive.
+let settled_high = 1.8 * $&half_supply
+stop when v(out) > $&settled_high
 run
 * The first decision that comes out high marks the offset
 meas tran flip when v(out)=half_supply rise=1

@@ -16,7 +16,7 @@ Operating point of the small-signal benches
    With the 1 TH hold inductors gone, .op of the charge amplifier converges to a dead state, where the summing nodes sit far below vcm. Nodesets on a few nodes, a lower gmin and abstol, and ngspice's optran all failed to reach the live state. benches/live_op.py powers up the closed loop in a transient, writes a nodeset for every node from its last point, and loads the bench's deck with them. A comparator instance in the fixture kept Newton from converging, so the fixture carries the comparator as its input capacitance. Three further faults were found on the way. At slow_cold the power-up stopped at 26.5 us with a time step too small on rst_n, because the 30 us RC reset held the bias cell's small reset inverter in its linear region; a 5 ns reset edge through 100 ohm replaced it (`signoff sim signoff/wenlock.toml loop_cv --corner slow_cold --samples 0`). At tt Newton from the nodesets then ran out of iterations at reltol 1e-3, because only Rf's femtoamperes hold the outputs' difference at DC and rounding moves it from one iteration to the next, so the benches solve at reltol 1e-2, and the outputs' difference of the solution (77 mV at tt) is printed beside the figures. At slow_cold Newton from the nodesets still goes to NaN even at reltol 1e-2, so rows cv_phase_margin, cmfb_phase_margin and noise have no value there.
 
 Extracted comparator offset runs
-   On the extracted comparator some offset seeds stop with a time step too small about 30 to 40 ns after a strobe edge, while the output inverters switch, and ngspice names node ib (`signoff sim signoff/comparator.toml offset --corner tt`). Three integration settings were run at tt: gear at reltol 1e-4 stopped 4 of 30 seeds (13, 15, 17 and 24), trapezoidal at reltol 1e-4 stopped 2 of 30 (19 and 21), and gear at the default reltol stopped 1 of the 22 that ran (5). Seed 19 stopped at the same instant with the dummies' large junction areas set to zero, so those junctions are not the trigger, and the schematic with every extracted capacitor finishes all 30 seeds. The bench keeps gear at reltol 1e-4, and the channel keeps the comparator's schematic until every seed finishes.
+   On the extracted comparator some offset seeds stopped with a time step too small about 30 to 40 ns after a strobe edge, while the output inverters switched, and ngspice named node ib (`signoff sim signoff/comparator.toml offset --corner tt`). Gear at reltol 1e-4 stopped 4 of 30 seeds, trapezoidal at reltol 1e-4 stopped 2 of 30, gear at the default reltol 1 of the 22 that ran, rshunt = 1e12 again 4 of 30, and 5 fF on ib for the bias cell's mirror drain again 4 of 30. Seed 19 stopped at the same instant with the dummies' large junction areas set to zero, so those junctions are not the trigger. Every stopped run had already made its first high decision, 12 to 120 us before it stopped, at an input well past its offset. The offset needs only that first decision, so the bench now stops the transient once the output has switched high (`stop when`). All 30 seeds then finish at every corner, with sigma 1.95 mV at tt, 1.92 mV at slow_cold and 1.99 mV at fast_hot (`signoff sim signoff/comparator.toml offset --corner tt` and `--corner slow_cold,fast_hot`), and each offset run takes under half its earlier time.
 
 Noise
    The input-referred noise at 25 kHz missed 0.06 aF/rtHz with the first-cut amplifier (0.063 aF/rtHz), with the reshaped input pair and an earlier servo (0.071 aF/rtHz), and with the present servo (0.0695 aF/rtHz at tt, bench noise with the two-sample fold and the real trim path). The decision noise was 34.9 aF rms against 15 aF. The bench's share table puts the input pair's flicker at 31 % of the spot noise power at tt, its thermal noise at 14 %, its gate-current shot noise at 24 % and the servo sinks' channel noise at 24 %, and at fast_hot the shot noise and the sinks take 37 % and 36 %. Half the power or more therefore follows the leakage, so a larger input pair for less flicker costs as much in shot noise, and the sinks' noise needs degeneration.
