@@ -487,7 +487,7 @@ Comparator layout
 
 .. image:: comparator_layout.png
 
-The comparator is drawn in Magic as a common-centroid array with dummies and guard rings. It passes the kit's DRC and LVS in its own configuration, while the channel's rows still use its schematic.
+The comparator is drawn in Magic as a common-centroid array with dummies and guard rings. It passes the kit's DRC and LVS in its own configuration, and every bench of the channel simulates its extracted netlist.
 
 Limitations
 -----------
