@@ -6,17 +6,14 @@ Each entry is a failure met while building the channel, with its cause and the f
 Open
 ----
 
-Charge step that grows at slow_cold
-   In the bench pseudo_res at slow_cold the charge step on the outputs grew from 23.27 mV to 23.52 mV over 500 us instead of relaxing, so the row read -46 ms (the .ci/run on commit 348aa96). Readings every few microseconds showed the cause: 5 us after the step, where the bench took its first reading, the step was still 1.2 % short of its settled 23.55 mV, which it reached by 50 us and from which it then relaxed by 0.1 % in 500 us. The first reading now waits 20 us after the step. The row then reads 32.8 ms at tt, 48.5 ms at slow_cold and 1.39 ms at fast_hot (`signoff sim signoff/wenlock.toml pseudo_res --corner tt,slow_cold,fast_hot --samples 0`).
+DRC density of the controller's block
+   The kit's KLayout deck reports 15 density and coverage errors on the controller's routed block of 139 um (global Activ, GatPoly, Metal1 to Metal5 and TopMetal density). These rules hold for the whole chip after its fill. The flow's own fill (USE_FILL = 1) cleared only the two TopMetal rules, so it is not used, and row flow_density stays open until the chip's fill runs (`make flow`).
 
 Differential part of the input servo
    With mismatch at tt the two input devices and the two sinks leak different currents, and Rf cannot carry the difference, so outn - outp ramps at up to 84 mV/ms after the reset opens (about 1.6 pA into Cf) and drifts by up to 688 mV from 1 ms to 50 ms (bench hold, 8 seeds). A linear differential loop that keeps that drift within the row's 5 mV must settle within about 1 ms, so its time constant must lie under about 0.3 ms, while the row pseudo_res_tau asks the same differential feedback for at least 1 ms, so that the 25 kHz signal does not droop. A proportional form, a small pair on outp and outn steering the sinks' current apart up to 3:1 with its crossover near 1 kHz, met every hold row at tt over 8 seeds (outn - outp within -0.08 to +0.03 mV), but the relaxation of a charge step fell to 0.098 ms at tt (`signoff sim signoff/wenlock.toml pseudo_res --corner tt,fast_hot --samples 0`), startup took 391 us at fast_hot, and a calibration at fast_hot and +0.2 ended at +85 aF. A slow form, the same pair behind a lag-lead filter on the steering gates (a back-to-back PMOS pseudo-resistor from each diode, 60 fF from the diode and 1.9 pF across the gates, crossover near 15 Hz), kept the relaxation at 8.6 ms at tt and 1.41 ms at fast_hot, but over 8 seeds at tt outn - outp still drifted by up to 609 mV from 1 ms to 50 ms and ran into the outputs' limits, the outputs' common mode moved by up to -254 mV and the summing nodes' common mode by up to 77 mV (`signoff sim signoff/wenlock.toml hold --corner tt`), as the analysis above predicts, and a calibration at tt and +0.2 ended at 172 aF. Neither form is in the channel. The channel keeps the common-mode servo alone, and rows hold_out_cm and hold_out_dm stay open until the leakage mismatch itself is smaller (a larger input pair with less gate overlap, or a matched pair of sinks trimmed with the calibration).
 
 Operating point of the small-signal benches
    With the 1 TH hold inductors gone, .op of the charge amplifier converges to a dead state, where the summing nodes sit far below vcm. Nodesets on a few nodes, a lower gmin and abstol, and ngspice's optran all failed to reach the live state. benches/live_op.py powers up the closed loop in a transient, writes a nodeset for every node from its last point, and loads the bench's deck with them. A comparator instance in the fixture kept Newton from converging, so the fixture carries the comparator as its input capacitance. Three further faults were found on the way. At slow_cold the power-up stopped at 26.5 us with a time step too small on rst_n, because the 30 us RC reset held the bias cell's small reset inverter in its linear region; a 5 ns reset edge through 100 ohm replaced it (`signoff sim signoff/wenlock.toml loop_cv --corner slow_cold --samples 0`). At tt Newton from the nodesets then ran out of iterations at reltol 1e-3, because only Rf's femtoamperes hold the outputs' difference at DC and rounding moves it from one iteration to the next, so the benches solve at reltol 1e-2, and the outputs' difference of the solution (77 mV at tt) is printed beside the figures. At slow_cold Newton from the nodesets still goes to NaN even at reltol 1e-2, so rows cv_phase_margin, cmfb_phase_margin and noise have no value there.
-
-Extracted comparator offset runs
-   On the extracted comparator some offset seeds stopped with a time step too small about 30 to 40 ns after a strobe edge, while the output inverters switched, and ngspice named node ib (`signoff sim signoff/comparator.toml offset --corner tt`). Gear at reltol 1e-4 stopped 4 of 30 seeds, trapezoidal at reltol 1e-4 stopped 2 of 30, gear at the default reltol 1 of the 22 that ran, rshunt = 1e12 again 4 of 30, and 5 fF on ib for the bias cell's mirror drain again 4 of 30. Seed 19 stopped at the same instant with the dummies' large junction areas set to zero, so those junctions are not the trigger. Every stopped run had already made its first high decision, 12 to 120 us before it stopped, at an input well past its offset. The offset needs only that first decision, so the bench now stops the transient once the output has switched high (`stop when`). All 30 seeds then finish at every corner, with sigma 1.95 mV at tt, 1.92 mV at slow_cold and 1.99 mV at fast_hot (`signoff sim signoff/comparator.toml offset --corner tt` and `--corner slow_cold,fast_hot`), and each offset run takes under half its earlier time.
 
 Noise
    The input-referred noise at 25 kHz missed 0.06 aF/rtHz with the first-cut amplifier (0.063 aF/rtHz), with the reshaped input pair and an earlier servo (0.071 aF/rtHz), and with the present servo (0.0695 aF/rtHz at tt, bench noise with the two-sample fold and the real trim path). The decision noise was 34.9 aF rms against 15 aF. The bench's share table puts the input pair's flicker at 31 % of the spot noise power at tt, its thermal noise at 14 %, its gate-current shot noise at 24 % and the servo sinks' channel noise at 24 %, and at fast_hot the shot noise and the sinks take 37 % and 36 %. Half the power or more therefore follows the leakage, so a larger input pair for less flicker costs as much in shot noise, and the sinks' noise needs degeneration.
@@ -26,6 +23,24 @@ Calibration CPU time
 
 Fixed
 -----
+
+Decision in a frame where mod never fell
+   The controller's testbench around the model stopped mod high during the coarse search. The controller still took the decision at R12 of that frame, comparing the high level with itself, and coarse moved from 14 to 13 before fault rose 32.5 clocks after the last mod edge, so the held codes carried one decision without a low sample (`make logic-test`). The decision at R12 now requires mod to have been low at the edge before, so a fault holds the codes of the last whole frame.
+
+Wire RC of the flow's timing corners
+   The flow script's slow and fast timing sessions scaled the wire RC before extracting it, and both corners came out with the same 0.915 pF of wire capacitance. The scaling now follows the extraction, which gives 1.006 pF at slow and 0.823 pF at fast (`make flow`).
+
+OpenROAD crash on the slew count
+   A fresh timing session of the flow script crashed (exit 139) on the count of maximum-slew violations. Reporting the slew, capacitance and fanout violators first avoids it, and the script does so in each corner's session.
+
+Logic testbench at the threshold points
+   The first noiseless pass of the controller's testbench failed 48 calibrations at imbalances placed exactly one fine step from a coarse threshold, where the residual lands on the half-step bound of 35.94 aF and rounding put it just over (`make logic-test LOGIC_PLUSARGS=+noiseless`). The bound carries a stated 0.01 aF margin. The pass with the model's noise could not see the planted slip on the last fine bit at all, because its one fine step of error lies inside the noise allowance, so the bench runs a noiseless pass and a noisy pass and adds their failures.
+
+Charge step that grows at slow_cold
+   In the bench pseudo_res at slow_cold the charge step on the outputs grew from 23.27 mV to 23.52 mV over 500 us instead of relaxing, so the row read -46 ms (the .ci/run on commit 348aa96). Readings every few microseconds showed the cause: 5 us after the step, where the bench took its first reading, the step was still 1.2 % short of its settled 23.55 mV, which it reached by 50 us and from which it then relaxed by 0.1 % in 500 us. The first reading now waits 20 us after the step. The row then reads 32.8 ms at tt, 48.5 ms at slow_cold and 1.39 ms at fast_hot (`signoff sim signoff/wenlock.toml pseudo_res --corner tt,slow_cold,fast_hot --samples 0`).
+
+Extracted comparator offset runs
+   On the extracted comparator some offset seeds stopped with a time step too small about 30 to 40 ns after a strobe edge, while the output inverters switched, and ngspice named node ib (`signoff sim signoff/comparator.toml offset --corner tt`). Gear at reltol 1e-4 stopped 4 of 30 seeds, trapezoidal at reltol 1e-4 stopped 2 of 30, gear at the default reltol 1 of the 22 that ran, rshunt = 1e12 again 4 of 30, and 5 fF on ib for the bias cell's mirror drain again 4 of 30. Seed 19 stopped at the same instant with the dummies' large junction areas set to zero, so those junctions are not the trigger. Every stopped run had already made its first high decision, 12 to 120 us before it stopped, at an input well past its offset. The offset needs only that first decision, so the bench now stops the transient once the output has switched high (`stop when`). All 30 seeds then finish at every corner, with sigma 1.95 mV at tt, 1.92 mV at slow_cold and 1.99 mV at fast_hot (`signoff sim signoff/comparator.toml offset --corner tt` and `--corner slow_cold,fast_hot`), and each offset run takes under half its earlier time.
 
 Phase margin a turn too high
    make crossings printed a CMFB phase margin of 413 degrees at fast_hot_wcs, because the continuous phase of the loop gain started a turn up and the bench added 180 degrees to it (bench loop_cmfb, phase at unity gain +233 degrees). Every loop bench now folds the phase at unity gain into -360 to 0 degrees before it adds 180, which gives 53 degrees there.
