@@ -76,6 +76,28 @@ Code 0 of each range is zero by construction, because a plate whose code is zero
 | model_blocks.fine_span_coarse_steps | fine code 31 with the half step, over one coarse step | model_fine_span, at least 1.53 |
 | model_blocks.coarse_trim_af_31 | trim of coarse code 31 | model_coarse_range, at least 31000 aF |
 
+## Limits of the model
+
+The model has no finite loop gain of the charge amplifier (the loop_cv bench reads 34.7 dB at tt), so it does not follow the small difference between the two sides' gains that an imbalance of the sensor causes. Near a decision threshold such a difference moves the result by up to one fine step. The OTA's settling before each sample is left out too, because more than 8 time constants pass before it.
+
+## Results
+
+Figures of `signoff sim signoff/wenlock.toml model --corner CORNER --samples 0`, schematic netlists, model without noise.
+
+| corner | imbalance | model residual | transistor residual |
+|---|---|---|---|
+| tt | −0.2 | 8.94 aF | −34.15 aF |
+| tt | 0 | −34.25 aF | −35.51 aF |
+| tt | +0.2 | −7.41 aF | 32.61 aF |
+| fast_hot | −0.2 | −6.35 aF | FAST_M |
+| fast_hot | 0 | 33.27 aF | FAST_0 |
+| fast_hot | +0.2 | 3.52 aF | FAST_P |
+
+| corner | residual_error_af | residual_af | CPU time of the bench |
+|---|---|---|---|
+| tt | 43.09 | −34.25 | 24 min 26 s |
+| fast_hot | FAST_ERROR | FAST_WORST | FAST_CPU |
+
 ## Sweep
 
 `make sweep` runs `model/sweep_tb.sv`, which calibrates the model 10,000 times in one Icarus run, at imbalances evenly spread over ±0.2, each with its own noise seed and a comparator offset drawn from a normal distribution of OFFSET_SIGMA_MV (2.447 mV, the comparator_offset row at tt). Each residual is the net charge over vref with the plates up after done. `scripts/plot_sweep.py` draws doc/residual_sweep.png with the trim_tt and trim_small points at tt from the spec/values.csv given by VALUES. Without that file the legend says so and the target fails, unless you pass `SWEEP_FLAGS=--optional-transistors`.
@@ -83,3 +105,11 @@ Code 0 of each range is zero by construction, because a plate whose code is zero
 ```
 make sweep VALUES=path/to/spec/values.csv
 ```
+
+The sweep of tests/cases/model_tt.params with the default settings gives these figures, in 41 s on one core.
+
+| cases | residual sigma | worst residual | beyond 150 aF | beyond 500 aF |
+|---|---|---|---|---|
+| 10000 | 109.3 aF | 444.0 aF | 1689 | 0 |
+
+The spread comes mostly from the comparator offset, whose sigma of 2.447 mV is 103 aF at the sensor, so the sweep bears on the trim_mismatch row rather than on trim.
