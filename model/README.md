@@ -89,14 +89,14 @@ Figures of `signoff sim signoff/wenlock.toml model --corner CORNER --samples 0`,
 | tt | −0.2 | 8.94 aF | −34.15 aF |
 | tt | 0 | −34.25 aF | −35.51 aF |
 | tt | +0.2 | −7.41 aF | 32.61 aF |
-| fast_hot | −0.2 | −6.35 aF | FAST_M |
-| fast_hot | 0 | 33.27 aF | FAST_0 |
-| fast_hot | +0.2 | 3.52 aF | FAST_P |
+| fast_hot | −0.2 | −6.35 aF | −11.81 aF |
+| fast_hot | 0 | 33.27 aF | 31.03 aF |
+| fast_hot | +0.2 | 3.52 aF | 12.05 aF |
 
 | corner | residual_error_af | residual_af | CPU time of the bench |
 |---|---|---|---|
 | tt | 43.09 | −34.25 | 24 min 26 s |
-| fast_hot | FAST_ERROR | FAST_WORST | FAST_CPU |
+| fast_hot | 8.53 | 33.27 | 26 min 21 s |
 
 ## Sweep
 
