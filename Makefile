@@ -26,7 +26,7 @@ CORNER    ?= tt
 
 need = $(if $(shell command -v $(1)),,$(error $(1) is not on PATH))
 
-.PHONY: all netlists cosim layout layout-picture lint rtl-test measure-test flow flow-test reset-test logic-test \
+.PHONY: all netlists cosim layout layout-picture plots lint rtl-test measure-test flow flow-test reset-test logic-test \
   logic-figures-test calib sim signoff test crossings recalibration sweep clean
 
 all: netlists cosim layout
@@ -75,6 +75,16 @@ $(LAYOUT): layout/comparator.tcl $(BUILD)/netlist/comparator.spice
 # Redraw the layout picture of the documents
 layout-picture: $(LAYOUT)
 	python3 scripts/render_layout.py $(LAYOUT) doc/comparator_layout.png
+
+# Redraw the datasheet's plots from a sign-off run, named by RUN_NAME in their titles
+RUN      ?= $(BUILD)/signoff/wenlock
+RUN_NAME ?= the run in $(RUN)
+plots:
+	python3 scripts/plot_calibration.py $(RUN)/spec/calib/tt_imbalance_0.2/calib.txt doc/calibration.png \
+	  --title "Calibration at tt, imbalance +0.2, $(RUN_NAME)"
+	python3 scripts/plot_noise.py $(RUN)/spec/noise/tt doc/noise.png --title "Noise at tt, $(RUN_NAME)"
+	python3 scripts/plot_loop.py $(RUN)/spec/loop_cv/tt/loop_gain.txt doc/loop_gain.png \
+	  --title "Charge-amplifier loop at tt, $(RUN_NAME)"
 
 lint:
 	$(call need,verilator)
@@ -157,11 +167,10 @@ recalibration: all
 	@tail -3 $(BUILD)/recalibration.log
 
 # Residual sweep of the real-number model at tt, outside CI
-# OFFSET_SIGMA_MV is the comparator_offset row at tt, and VALUES the spec/values.csv of the signoff run
-# whose trim_tt and trim_small points are drawn over the sweep.
+# VALUES is the spec/values.csv of a signoff run: its comparator_offset sigma at tt sets the spread of
+# the drawn offsets, and its trim_tt and trim_small points are drawn over the sweep.
 SWEEP_CASES     ?= 10000
 SWEEP_SEED      ?= 1
-OFFSET_SIGMA_MV ?= 2.447
 MODEL_PARAMS    ?= tests/cases/model_tt.params
 VALUES          ?= build/signoff/wenlock/spec/values.csv
 SWEEP_FLAGS     ?=
@@ -169,9 +178,10 @@ sweep:
 	$(call need,iverilog)
 	@mkdir -p $(BUILD)/sweep
 	@start=$$(date +%s); \
+	sigma=$$(python3 scripts/figure.py $(CONFIG) $(VALUES) comparator_offset tt) || exit 1; \
 	iverilog -g2012 -o $(BUILD)/sweep/sweep_tb model/wenlock_channel.sv model/sweep_tb.sv $(RTL) && \
 	vvp -n $(BUILD)/sweep/sweep_tb +params=$(MODEL_PARAMS) +cases=$(SWEEP_CASES) +sweep_seed=$(SWEEP_SEED) \
-	  +offset_sigma_mv=$(OFFSET_SIGMA_MV) +tick_ns=0 +out=$(BUILD)/sweep/residuals.txt && \
+	  +offset_sigma_mv=$$sigma +tick_ns=0 +out=$(BUILD)/sweep/residuals.txt && \
 	python3 scripts/plot_sweep.py $(BUILD)/sweep/residuals.txt doc/residual_sweep.png --transistors $(VALUES) $(SWEEP_FLAGS); \
 	status=$$?; \
 	echo "sweep: $(SWEEP_CASES) cases in $$(( $$(date +%s) - start )) s"; \

@@ -107,7 +107,6 @@ module wenlock_channel (
     cds_gain          = lookup("cds_gain");
     sampler_offset    = lookup("sampler_offset");
     comparator_offset = lookup("comparator_offset");
-    decision_noise    = lookup("decision_noise");
     half_trim         = lookup("half_trim");
     for (int code = 0; code < 32; code++) begin
       coarse_trim[code] = lookup($sformatf("coarse_trim_%0d", code));
@@ -119,6 +118,9 @@ module wenlock_channel (
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("tick_ns=%f", tick_ns));
     noiseless = $test$plusargs("noiseless");
+
+    // A noiseless run needs no noise figure, which the noise bench cannot give at every corner
+    decision_noise = noiseless ? 0.0 : lookup("decision_noise");
   end
 
   // Trim on sp less trim on sn, as plate charge over vref

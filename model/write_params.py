@@ -7,8 +7,6 @@ import re
 import sys
 
 CODES = 32
-# Decision noise from the noise bench's .noise estimate at tt (decision_noise_af = 34.9)
-DECISION_NOISE_AF = 34.9
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -62,8 +60,9 @@ def parameters(figures):
         ("cds_gain", need(figures, "cds_gain")),
         ("sampler_offset", need(figures, "cds_offset_mv") * 1e-3),
         ("comparator_offset", need(figures, "offset_mv") * 1e-3),
-        ("decision_noise", DECISION_NOISE_AF * 1e-18),
     ]
+    if "decision_noise_af" in figures:
+        params.append(("decision_noise", figures["decision_noise_af"] * 1e-18))
     for code in range(CODES):
         params.append((f"coarse_trim_{code}", need(figures, f"coarse_trim_af_{code}") * 1e-18))
     for code in range(CODES):

@@ -132,7 +132,13 @@ class ParamsTest(unittest.TestCase):
         self.assertAlmostEqual(params["sampler_offset"], 0.2e-3, delta=1e-9)
         self.assertAlmostEqual(params["coarse_trim_31"], 31 * 1150e-18, delta=1e-21)
         self.assertAlmostEqual(params["half_trim"], 36e-18, delta=1e-21)
-        self.assertEqual(len(params), 8 + 64 + 1)
+        self.assertEqual(len(params), 7 + 64 + 1)
+        self.assertNotIn("decision_noise", params)
+
+    def test_decision_noise_when_measured(self):
+        print("decision noise in F when the noise run gave one")
+        params = self.params(self.figures_text(extra="decision_noise_af = 34.9\n"))
+        self.assertAlmostEqual(params["decision_noise"], 34.9e-18, delta=1e-22)
 
     def test_missing_figure_fails(self):
         print("a missing figure must fail")

@@ -66,6 +66,19 @@ class ChannelModelTest(unittest.TestCase):
         self.assertIn("cds_gain is missing", result.stdout)
         self.assertIn("FATAL", result.stdout)
 
+    def test_noise_figure_needed_only_with_noise(self):
+        print("a file without decision_noise serves a noiseless run and stops a noisy one")
+        quiet = os.path.join(self.folder, "quiet.params")
+        with open(PARAMS) as source, open(quiet, "w") as target:
+            target.writelines(line for line in source if not line.startswith("decision_noise "))
+        result, table = self.run_model("0.1", quiet)
+        self.assertEqual(result.returncode, 0, result.stdout)
+        self.assertNotIn("FATAL", result.stdout)
+        noisy = subprocess.run(["vvp", "-n", self.binary, f"+params={quiet}", "+imbalance=0.1",
+                                f"+table={os.path.join(self.folder, 'noisy.txt')}", "+seed=1"],
+                               capture_output=True, text=True)
+        self.assertIn("decision_noise is missing", noisy.stdout)
+
     def test_missing_file_stops(self):
         print("a missing parameter file must stop the model")
         result, table = self.run_model("0.1", os.path.join(self.folder, "absent.params"))

@@ -95,6 +95,11 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, and ngspice 45 with d_cosim, xsche
 | `make crossings JOBS=4` | the shortest bench of each block at the crossings of the ranges, outside CI, recorded in doc/crossings.rst |
 | `make recalibration JOBS=4` | a calibration with en raised 5 ms after the reset opens, at every corner, outside CI, recorded in doc/crossings.rst |
 | `make layout-picture` | redraws doc/comparator_layout.png from the comparator's GDS |
+| `make flow` | takes the controller through the kit's stock OpenROAD flow on sg13g2_stdcell and prints its route violations, slack at the slow and fast corners, area and cell count |
+| `make logic-test` | the controller's self-checking testbench around the real-number model in Icarus, at the parameters of tests/cases/model_tt.params (`LOGIC_PLUSARGS=+noiseless` for the noiseless pass) |
+| `make reset-test` | the controller's reset test in Icarus, which counts every output bit that is unknown after reset |
+| `make sweep VALUES=build/signoff/wenlock/spec/values.csv` | the real-number model over 10,000 imbalances, noise seeds and comparator offsets at tt, plotted in doc/residual_sweep.png with the transistor points and the offset sigma of that sign-off run |
+| `make plots RUN=build/signoff/wenlock` | redraws the datasheet's calibration, noise and loop-gain plots from a sign-off run |
 
 `.ci/run` installs what it needs, checks the chip tools and the kit, and calls `make test`.
 
@@ -136,10 +141,12 @@ After en rises the controller waits for the next R12, where the first Cf reset o
 | netlist/ | hand-written SPICE above the leaves: wenlock_charge_amp, wenlock_channel |
 | layout/ | the comparator's Magic script |
 | rtl/ | controller and its d_cosim wrapper |
+| model/ | real-number SystemVerilog model of the channel, its block extraction and its bench (model/README.md) |
+| flow/ | the controller's OpenROAD flow script, its design configuration and constraints |
 | benches/ | ngspice decks, the sensor model, bench fixtures, the step measurement and the live operating point |
 | signoff/ | configurations, the locked limits and the pending list |
-| scripts/ | results tables, plots and the layout picture |
-| tests/ | controller test, measurement tests, test cases and planted faults |
+| scripts/ | results tables, benchmarks, plots and the layout picture |
+| tests/ | controller tests (directed, logic testbench around the model, reset test), measurement and flow tests, test cases and planted faults |
 | doc/ | design review, design notes, crossings and datasheet |
 
 CI fetches no package from a registry; everything that it uses comes with the machine. scripts/plot_calibration.py, which draws doc/calibration.png outside CI, needs matplotlib from PyPI.
