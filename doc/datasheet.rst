@@ -118,7 +118,7 @@ Using the channel
 
 Ramp the supply with rst_n low and keep it low for at least 20 us after the supply is up. The reset closes the feedback capacitors' switches, so the summing nodes start at the amplifier's common mode. Start the excitation and mod, and raise en once the amplifier has settled, which takes under 100 us at tt and slow_cold (see the rows startup and servo_offset for fast_hot). The controller synchronises en in two flip-flops and starts at the next frame.
 
-A calibration takes a polarity decision and ten comparisons, five coarse and five fine, one a modulation period. done rises about 11.8 periods after en and stays high. The comparator is then powered down, the sampler rests in reset, and the trim plates keep moving with mod on the chosen side. The residual offset, referred to the sensor, is within half a fine step (about 36 aF) plus the comparator's offset and the decision noise. If mod shows no edge for 32 clock periods during a search, the controller stops, holds its codes and raises fault. Drop en to clear the codes and fault, and raise it again to recalibrate.
+A calibration takes a polarity decision and ten comparisons, five coarse and five fine, one a modulation period. done rises about 11.8 periods after en and stays high. The comparator is then powered down, the sampler rests in reset, and the trim plates keep moving with mod on the chosen side. The residual offset, referred to the sensor, is within half a fine step (about 36 aF) plus the comparator's offset and the decision noise. If mod shows no edge for 32 clock periods during a search, the controller stops, holds the codes of its last whole frame and raises fault. Drop en to clear the codes and fault, and raise it again to recalibrate.
 
 Timing
 ------
@@ -468,6 +468,13 @@ Calibration
 
 The upper trace is outn - outp during a calibration at +20 % imbalance at the typical corner, in which the Cf reset returns the outputs to their reset level in every frame. The lower trace is the step of each frame, which the search drives towards zero. done rises at the dashed line, and 1 g is applied 660 us after en. The plot is drawn by scripts/plot_calibration.py from the calib.txt of that calibration in the run named under Characteristics.
 
+Residual against imbalance
+--------------------------
+
+.. image:: residual_sweep.png
+
+The real-number model was run over 10,000 imbalances across ±0.2 at tt, each with its own noise seed and a comparator offset drawn from the offset sigma of the sign-off run named in the plot, and the transistor calibrations of that run are drawn over it. The spread is mostly the comparator's offset, so the sweep bears on the row trim_mismatch more than on trim. The plot is drawn by scripts/plot_sweep.py from the table that ``make sweep`` writes.
+
 Noise
 -----
 
@@ -481,6 +488,18 @@ Loop gain
 .. image:: loop_gain.png
 
 The charge amplifier's loop gain and phase at tt, with the loop broken at the feedback network and loaded by the sampler, the comparator and the trim network. The plot is drawn by scripts/plot_loop.py from the loop_cv run at tt of the run named under Characteristics.
+
+Real-number model
+-----------------
+
+model/wenlock_channel.sv is an event-driven SystemVerilog model of the channel with the same ports in the same order, for chip simulations. Analog ports are reals (volts, amperes, and the sensor's two capacitances in farads on sp and sn), and logic ports stay logic. You give it a parameter file with ``+params=PATH`` and a noise seed with ``+seed=N``, or ``+noiseless``. The model stops with a fatal error when the file or any parameter that the run needs is missing.
+
+The model bench writes the parameter file of a corner from block runs of the transistors at that corner: the charge amplifier's gain and droop, each trim code's plate charge, the sampler's gain and offset, the comparator's offset at the sampler's common mode, and the decision noise from the noise bench where that bench has an operating point. tests/cases/model_tt.params is the file of tt. The row model_agreement compares the model's residual with three transistor calibrations at each corner, and model/README.md gives the equations and every parameter.
+
+Controller
+----------
+
+trim_ctrl is synthesised and routed with the kit's stock OpenROAD flow on sg13g2_stdcell by ``make flow``. The rows flow_route, flow_setup, flow_hold, flow_area and flow_cells in the characteristics give its routed result at the slow and fast corners with a 5 % derate. The controller has a self-checking testbench around the real-number model (row logic_bench) and a reset test in Icarus (row logic_reset).
 
 Comparator layout
 -----------------
