@@ -85,7 +85,7 @@ CI aims at 30 minutes on 8 cores. Most of its time goes to the 44 whole-channel 
 
 ## Using it
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, and ngspice 45 with d_cosim, xschem, Magic, KLayout, Netgen, Verilator, Icarus Verilog, Python 3 and GNU make on `PATH`, and the `signoff` command.
+You need the IHP SG13G2 kit under `PDK_ROOT`, the OpenROAD flow scripts under `FLOW_HOME`, and ngspice 45 with d_cosim, xschem, Magic, KLayout, Netgen, Verilator, Icarus Verilog, Yosys, OpenROAD, Python 3 and GNU make on `PATH`, and the `signoff` command.
 
 | command | what it does |
 |---|---|
