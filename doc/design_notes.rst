@@ -6,6 +6,9 @@ Each entry is a failure met while building the channel, with its cause and the f
 Open
 ----
 
+Model agreement at the ends of the range
+   The model's residual lies about 42 aF from the transistors' at imbalances of ±0.2 at tt (8.9 aF against -34.2 aF at -0.2, and -7.4 aF against 32.6 aF at +0.2), against 1.3 aF at imbalance 0 (`signoff sim signoff/wenlock.toml model --corner tt --samples 0`). The trim tables moved by under 1 aF between 10 us and 40 us frames, so the frame length is not the cause. The model has no finite loop gain of the charge amplifier (34.7 dB at tt in loop_cv), so it misses the small gain difference between the sides that a large imbalance makes, which is the likely cause. The row model_agreement is met with 57 aF of margin at tt.
+
 DRC density of the controller's block
    The kit's KLayout deck reports 15 density and coverage errors on the controller's routed block of 139 um (global Activ, GatPoly, Metal1 to Metal5 and TopMetal density). These rules hold for the whole chip after its fill. The flow's own fill (USE_FILL = 1) cleared only the two TopMetal rules, so it is not used, and row flow_density stays open until the chip's fill runs (`make flow`).
 
@@ -23,6 +26,12 @@ Calibration CPU time
 
 Fixed
 -----
+
+Trim code 1 read low in the model's block run
+   In the first block run of the model bench, coarse code 1 read 546 aF against about 1150 aF, and fine code 1 read 20.9 aF against about 72 aF (`signoff sim signoff/wenlock.toml model_blocks --corner tt --samples 0`). The buffers woken from code 0 had not settled within the frame. Each range now holds the code of its first frame from the start while its plates are disabled, and code 1 reads 1144 aF, with the fine INL at 1.8 aF.
+
+Model one fine code apart at imbalance 0
+   In the first full model run at tt the model chose the other polarity at imbalance 0, 35.9 aF against the transistors' -35.5 aF, an error of 71.5 aF. The offset deck's ramp moves 0.125 mV between strobes, about 5 aF at the sensor, and its reading lies up to one step above the offset. Offsets under 0.8 mV are now taken again on a ramp of ±1 mV, at the middle of the strobe step, and the error at imbalance 0 is 1.3 aF (`signoff sim signoff/wenlock.toml model --corner tt --samples 0`).
 
 Decision in a frame where mod never fell
    The controller's testbench around the model stopped mod high during the coarse search. The controller still took the decision at R12 of that frame, comparing the high level with itself, and coarse moved from 14 to 13 before fault rose 32.5 clocks after the last mod edge, so the held codes carried one decision without a low sample (`make logic-test`). The decision at R12 now requires mod to have been low at the edge before, so a fault holds the codes of the last whole frame.
