@@ -7,7 +7,7 @@ Open
 ----
 
 Model agreement at the ends of the range
-   The model's residual lies about 42 aF from the transistors' at imbalances of ±0.2 at tt (8.9 aF against -34.2 aF at -0.2, and -7.4 aF against 32.6 aF at +0.2), against 1.3 aF at imbalance 0 (`signoff sim signoff/wenlock.toml model --corner tt --samples 0`). The trim tables moved by under 1 aF between 10 us and 40 us frames, so the frame length is not the cause. The model has no finite loop gain of the charge amplifier (34.7 dB at tt in loop_cv), so it misses the small gain difference between the sides that a large imbalance makes, which is the likely cause. The row model_agreement is met with 57 aF of margin at tt.
+   The model's residual lies about 42 aF from the transistors' at imbalances of ±0.2 at tt (8.9 aF against -34.2 aF at -0.2, and -7.4 aF against 32.6 aF at +0.2), against 1.3 aF at imbalance 0 (`signoff sim signoff/wenlock.toml model --corner tt --samples 0`). The trim tables moved by under 1 aF between 10 us and 40 us frames, so the frame length is not the cause. The model has no finite loop gain of the charge amplifier (34.7 dB at tt in loop_cv), so it misses the small gain difference between the sides that a large imbalance makes, which is the likely cause. The row model_agreement is met with 57 aF of margin at tt and 32 aF at slow_cold (67.6 aF). At slow_cold the block run also reads a droop rate of -14 /s, a step that still grows 9 us after its edge, as the charge-step bench's first reading did before it waited 20 us, so the model's droop there is not the relaxation of Rf Cf.
 
 DRC density of the controller's block
    The kit's KLayout deck reports 15 density and coverage errors on the controller's routed block of 139 um (global Activ, GatPoly, Metal1 to Metal5 and TopMetal density). These rules hold for the whole chip after its fill. The flow's own fill (USE_FILL = 1) cleared only the two TopMetal rules, so it is not used, and row flow_density stays open until the chip's fill runs (`make flow`).
