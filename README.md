@@ -74,7 +74,7 @@ Figures of the .ci/run on a fresh clone of commit 8296713 with an empty HOME on 
 
 ## Benchmarks
 
-CI aims at 30 minutes on 8 cores. Most of its time goes to the 44 whole-channel calibrations, each about 0.9 ms of the channel with the controller in d_cosim, and to the 11 hold runs of 50 ms.
+CI aims at 30 minutes on 8 cores. Most of its time goes to the 53 whole-channel calibrations (44 of the calibration rows and 9 in the model bench), each about 0.9 ms of the channel with the controller in d_cosim, to the model's block runs of about 2.7 ms of the channel at each corner, three times over (in the model bench, in its short bench model_blocks and under the model fault), and to the 11 hold runs of 50 ms.
 
 <!-- benchmarks: written by scripts/benchmarks.py from time -p outputs -->
 | what | run | wall time | CPU time |
