@@ -129,8 +129,7 @@ def table(configs, values_dir, pending):
                 text = texts.get(row["name"], "no figure in this run").split("; see ")[0]
                 result, source, state = text.replace("|", "/"), "", "not measured"
             else:
-                sources = sorted({netlist for *_, netlist in samples})
-                source = ", ".join(sources)
+                source = origin(row, {netlist for *_, netlist in samples})
                 summary = statistic(row, samples)
                 if summary is not None:
                     if len(samples) == 1:
@@ -188,6 +187,14 @@ def listing(configs, values_path, command, log_path=None):
     return "\n".join(lines)
 
 
+def origin(row, netlists):
+    """Where a row's figures come from: the model bench compares the model with the transistors."""
+    text = ", ".join(sorted(netlists))
+    if row.get("figure", "").startswith("model."):
+        return f"model against {text}"
+    return text
+
+
 def corner_of(where):
     return where.split()[0].rstrip(",")
 
@@ -229,7 +236,7 @@ def corner_table(configs, values_dir, corners):
                     low, typical, high = figure(numbers[0]), figure(middle), figure(numbers[-1])
                     if len(numbers) > 1:
                         typical += f" ({len(numbers)} runs)"
-                sources = ", ".join(sorted({netlist for *_, netlist in here}))
+                sources = origin(row, {netlist for *_, netlist in here})
                 lines += [f"   * - {title if first else ''}", f"     - {corner}", f"     - {low}", f"     - {typical}",
                           f"     - {high}", f"     - {row.get('unit', '')}", f"     - {limit_text(row)}",
                           f"     - {sources}"]
