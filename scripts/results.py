@@ -64,8 +64,10 @@ def limit_text(row):
         text = f"{row['min']:g} to {row['max']:g}"
     elif "min" in row:
         text = f"≥ {row['min']:g}"
-    else:
+    elif "max" in row:
         text = f"≤ {row['max']:g}"
+    else:
+        return "none"
     return f"{text} {unit}".strip()
 
 
@@ -145,7 +147,9 @@ def table(configs, values_dir, pending):
                     span = figure(low[0]) if low[0] == high[0] else f"{figure(low[0])} to {figure(high[0])}"
                     result = f"{span} ({len(samples)} runs), worst {figure(worst[0])} at {worst[1]}"
                     state = "missed" if failing else "met"
-            if row.get("stretch"):
+            if "min" not in row and "max" not in row and samples:
+                state = "recorded"
+            elif row.get("stretch"):
                 state = f"stretch, {state}"
             if listed:
                 state = f"{state}, pending"
