@@ -1,7 +1,7 @@
 Wenlock-trim datasheet
 ======================
 
-Wenlock-trim reads a differential capacitive accelerometer of 144.96 fF per side at a 25 kHz excitation. When you raise en, it nulls the sensor's static imbalance of up to ±29 fF within 16 excitation periods, and from then on outn - outp steps by about 26 uV for every aF of C+ - C- at each excitation edge. The channel holds its trim after calibration, and the comparator is powered down. You can recalibrate at any time by dropping and raising en.
+Wenlock-trim reads a differential capacitive accelerometer of 144.96 fF per side at a 25 kHz excitation. When you raise en, it nulls the sensor's static imbalance of up to ±29 fF within 16 excitation periods, and from then on outn - outp steps by vref/Cf, about 26 uV, for every aF of C+ - C- at each excitation edge (row cv_gain). The channel holds its trim after calibration, and the comparator is powered down. You can recalibrate at any time by dropping and raising en.
 
 The channel contains a fully differential charge amplifier with its common-mode feedback and an input common-mode servo, a two-sample sampler and a clocked comparator, two 5-bit R-2R trim DACs with unity-gain buffers, and switched trim capacitors on each summing node. The SAR controller trim_ctrl, in SystemVerilog, runs the search. A real-number model of the channel is available for chip simulations.
 
@@ -87,7 +87,7 @@ The channel's pins are listed first, then the controller's own.
    * - outp, outn
      - out
      - analog
-     - charge-amplifier outputs, at vcm (about 0.68 V at tt) at rest, ±0.2 V each
+     - charge-amplifier outputs, at their common mode vcm at rest, ±0.2 V each
    * - cmp
      - out
      - logic
@@ -116,9 +116,9 @@ The channel's pins are listed first, then the controller's own.
 Using the channel
 -----------------
 
-Ramp the supply with rst_n low and keep it low for at least 20 us after the supply is up. The reset closes the feedback capacitors' switches, so the summing nodes start at the amplifier's common mode. Start the excitation and mod, and raise en once the amplifier has settled, which takes under 100 us at tt and slow_cold (see the rows startup and servo_offset for fast_hot). The controller synchronises en in two flip-flops and starts at the next frame.
+Ramp the supply with rst_n low and keep it low for at least 20 us after the supply is up. The reset closes the feedback capacitors' switches, so the summing nodes start at the amplifier's common mode. Start the excitation and mod, and raise en once the amplifier has settled (row startup, 100 us). The controller synchronises en in two flip-flops and starts at the next frame.
 
-A calibration takes a polarity decision and ten comparisons, five coarse and five fine, one a modulation period. done rises about 11.8 periods after en and stays high. The comparator is then powered down, the sampler rests in reset, and the trim plates keep moving with mod on the chosen side. The residual offset, referred to the sensor, is within half a fine step (about 36 aF) plus the comparator's offset and the decision noise. If mod shows no edge for 32 clock periods during a search, the controller stops, holds the codes of its last whole frame and raises fault. Drop en to clear the codes and fault, and raise it again to recalibrate.
+A calibration takes a polarity decision and ten comparisons, five coarse and five fine, one a modulation period. done rises within 16 periods of en (row trim_time) and stays high. The comparator is then powered down, the sampler rests in reset, and the trim plates keep moving with mod on the chosen side. The residual offset, referred to the sensor, is within half a fine step (C2/64, about 36 aF) plus the comparator's offset and the decision noise. If mod shows no edge for 32 clock periods during a search, the controller stops, holds the codes of its last whole frame and raises fault. Drop en to clear the codes and fault, and raise it again to recalibrate.
 
 Timing
 ------

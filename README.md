@@ -131,7 +131,7 @@ The gain G is the change of V_hi - V_lo of outn - outp per aF of C+ - C-, positi
 | R12 | cmp is registered and the codes change while the plates sit at vss; cds_rst and amp_rst rise |
 | R13 | strobe and amp_rst fall: the Cf reset opens for the next frame |
 
-After en rises the controller waits for the next R12, where the first Cf reset of the calibration closes. Decision 1 sets the polarity with every plate at vss. Decisions 2 to 6 set coarse bits 4 to 0 with the fine DAC at code 8 plus its half step. Decisions 7 to 11 set fine bits 4 to 0 with the half step off, and the half step comes back with done, which centres the residual within half a fine step. A plate whose code is zero stays at vss, except the fine plate while the half step is on. done rises about 11.8 periods after en, and amp_rst never rises after done. en low returns the controller to idle with the codes cleared, and mod quiet for 32 clocks stops the search with fault high.
+After en rises the controller waits for the next R12, where the first Cf reset of the calibration closes. Decision 1 sets the polarity with every plate at vss. Decisions 2 to 6 set coarse bits 4 to 0 with the fine DAC at code 8 plus its half step. Decisions 7 to 11 set fine bits 4 to 0 with the half step off, and the half step comes back with done, which centres the residual within half a fine step. A plate whose code is zero stays at vss, except the fine plate while the half step is on. done rises within 16 periods of en (row trim_time), and amp_rst never rises after done. en low returns the controller to idle with the codes cleared, and mod quiet for 32 clocks stops the search with fault high.
 
 ## Layout of the repository
 

@@ -47,7 +47,7 @@ The model reads its parameters at time 0 from the file named by `+params=PATH` a
 | cds_gain | | cds_gain of benches/cds.sp, run without its input drift |
 | sampler_offset | V | cds_offset_mv of the same run |
 | comparator_offset | V | offset_mv of benches/offset.sp at the run's seed, with its input common mode at the vcmc of the sampler run |
-| decision_noise | F | decision_noise_af of the noise bench at tt, 34.9 aF |
+| decision_noise | F | decision_noise_af of the noise bench at the same corner, left out where that bench has no operating point; a noiseless run (`+noiseless`) needs none |
 
 Code 0 of each range is zero by construction, because a plate whose code is zero stays at vss. The ramp of benches/offset.sp moves 0.125 mV between strobes, about 5 aF at the sensor, so an offset below 0.8 mV is taken again on a ramp of ±1 mV, and half a strobe's step is taken off the ramp's value at the first high decision.
 
@@ -78,38 +78,16 @@ Code 0 of each range is zero by construction, because a plate whose code is zero
 
 ## Limits of the model
 
-The model has no finite loop gain of the charge amplifier (the loop_cv bench reads 34.7 dB at tt), so it does not follow the small difference between the two sides' gains that an imbalance of the sensor causes. Near a decision threshold such a difference moves the result by up to one fine step. The OTA's settling before each sample is left out too, because more than 8 time constants pass before it.
+The model has no finite loop gain of the charge amplifier (the loop_cv bench prints it as dc_gain_db), so it does not follow the small difference between the two sides' gains that an imbalance of the sensor causes. Near a decision threshold such a difference moves the result by up to one fine step. The OTA's settling before each sample is left out too, because more than 8 time constants pass before it.
 
 ## Results
 
-Figures of `signoff sim signoff/wenlock.toml model --corner CORNER --samples 0`, schematic netlists, model without noise.
-
-| corner | imbalance | model residual | transistor residual |
-|---|---|---|---|
-| tt | −0.2 | 8.94 aF | −34.15 aF |
-| tt | 0 | −34.25 aF | −35.51 aF |
-| tt | +0.2 | −7.41 aF | 32.61 aF |
-| fast_hot | −0.2 | −6.35 aF | −11.81 aF |
-| fast_hot | 0 | 33.27 aF | 31.03 aF |
-| fast_hot | +0.2 | 3.52 aF | 12.05 aF |
-
-| corner | residual_error_af | residual_af | CPU time of the bench |
-|---|---|---|---|
-| tt | 43.09 | −34.25 | 24 min 26 s |
-| fast_hot | 8.53 | 33.27 | 26 min 21 s |
+The row model_agreement compares the model's residual with the transistors' at imbalances -0.2, 0 and +0.2 at each corner. Its figures, with the run that made them, are in the results table of the project's README and in the datasheet's characteristics. The bench prints both residuals at each imbalance in its log (model_residual_af_* and transistor_residual_af_*).
 
 ## Sweep
 
-`make sweep` runs `model/sweep_tb.sv`, which calibrates the model 10,000 times in one Icarus run, at imbalances evenly spread over ±0.2, each with its own noise seed and a comparator offset drawn from a normal distribution of OFFSET_SIGMA_MV (2.447 mV, the comparator_offset row at tt). Each residual is the net charge over vref with the plates up after done. `scripts/plot_sweep.py` draws doc/residual_sweep.png with the trim_tt and trim_small points at tt from the spec/values.csv given by VALUES. Without that file the legend says so and the target fails, unless you pass `SWEEP_FLAGS=--optional-transistors`.
+`make sweep` runs `model/sweep_tb.sv`, which calibrates the model 10,000 times in one Icarus run, at imbalances evenly spread over ±0.2, each with its own noise seed and a comparator offset drawn from a normal distribution whose sigma is the comparator_offset row at tt of the sign-off run given by VALUES. Each residual is the net charge over vref with the plates up after done. `scripts/plot_sweep.py` draws doc/residual_sweep.png with the trim_tt and trim_small points at tt from the same spec/values.csv. Without that file the target fails. The target prints the residual's sigma, its worst value, the number of cases beyond 150 aF and 500 aF, and its run time.
 
 ```
 make sweep VALUES=path/to/spec/values.csv
 ```
-
-The sweep of tests/cases/model_tt.params with the default settings gives these figures, in 41 s on one core.
-
-| cases | residual sigma | worst residual | beyond 150 aF | beyond 500 aF |
-|---|---|---|---|---|
-| 10000 | 109.3 aF | 444.0 aF | 1689 | 0 |
-
-The spread comes mostly from the comparator offset, whose sigma of 2.447 mV is 103 aF at the sensor, so the sweep bears on the trim_mismatch row rather than on trim.
