@@ -192,11 +192,11 @@ def listing(configs, values_path, command, log_path=None):
 
 
 def origin(row, netlists):
-    """Where a row's figures come from: the model bench compares the model with the transistors."""
-    text = ", ".join(sorted(netlists))
+    """Where a row's figures come from, in the words of the documents' From column."""
     if row.get("figure", "").startswith("model."):
-        return f"model against {text}"
-    return text
+        return "model against transistors"
+    words = {"configured": "command bench"}
+    return ", ".join(sorted(words.get(netlist, netlist) for netlist in netlists))
 
 
 def corner_of(where):
