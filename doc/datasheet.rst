@@ -473,7 +473,7 @@ Residual against imbalance
 
 .. image:: residual_sweep.png
 
-The real-number model was run over 10,000 imbalances across ±0.2 at tt, each with its own noise seed and a comparator offset drawn from the offset sigma of that run, and the transistor calibrations of that run at tt are drawn over it. The spread is mostly the comparator's offset, so the sweep bears on the row trim_mismatch more than on trim. The plot is drawn by scripts/plot_sweep.py from the table that ``make sweep`` writes, run with the spec/values.csv of the run named under Characteristics.
+The real-number model was run over 10,000 imbalances across ±0.2 at tt, each with its own noise seed and a comparator offset drawn from the comparator's offset sigma in the run named under Characteristics, and that run's transistor calibrations at tt are drawn over it. The spread is mostly the comparator's offset, so the sweep bears on the row trim_mismatch more than on trim. The plot is drawn by scripts/plot_sweep.py from the table that ``make sweep`` writes with that run's spec/values.csv.
 
 Noise
 -----
