@@ -157,307 +157,917 @@ Characteristics
 
 Each row below gives, at each corner, its least, typical and greatest figure over the runs at that corner (imbalances, codes and mismatch seeds). The typical figure is the median of the runs without mismatch, or the row's statistic. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, wcs passives) and fast_hot (ff, 1.32 V, 70 °C, bcs passives). In the channel's rows the comparator is its extracted layout and every other block its schematic with estimated wire loads, which the From column calls schematic. Command bench marks the project's scripted benches (the model's block runs, the logic testbench and the flow), model against transistors the model's agreement row, and layout the comparator's own configuration. The noise figures are estimates from .noise, because transient runs are noiseless. A row without a figure gives the reason instead.
 
-.. results: written by scripts/results.py from the spec/values.csv of the .ci/run on a fresh clone of commit 8296713 with an empty HOME on 2026-12-21, 45 min 23 s on 8 cores, which ended SIGNOFF OPEN for both configurations
+.. results: written by scripts/results.py from the spec/values.csv of the .ci/run on a fresh clone of commit 73bac5c with an empty HOME on 2026-12-21, 87 min 4 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator
 
-Figures of the .ci/run on a fresh clone of commit 8296713 with an empty HOME on 2026-12-21, 45 min 23 s on 8 cores, which ended SIGNOFF OPEN for both configurations.
+Figures of the .ci/run on a fresh clone of commit 73bac5c with an empty HOME on 2026-12-21, 87 min 4 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - tt
-     - slow_cold
-     - fast_hot
+     - Corner
+     - Min
+     - Typ
+     - Max
      - Unit
+     - Limit
      - From
-   * - residual offset after calibration, referred to the sensor (trim_tt)
-     - -35.51 to 32.61
-     - 
-     - 
+   * - residual offset after calibration, referred to the sensor (wenlock: trim_tt)
+     - tt
+     - -35.45
+     - -34.17 (3 runs)
+     - 32.60
      - aF
+     - -150 to 150 aF
      - schematic
-   * - modulation periods from enable to done (trim_time_tt)
+   * - modulation periods from enable to done (wenlock: trim_time_tt)
+     - tt
      - 11.84
-     - 
-     - 
-     - periods
-     - schematic
-   * - residual offset after calibration, referred to the sensor (trim)
-     - -35.51 to 32.61
-     - -42.28 to 42.36
-     - -11.80 to 31.03
-     - aF
-     - schematic
-   * - modulation periods from enable to done (trim_time)
-     - 11.84
-     - 11.84
+     - 11.84 (3 runs)
      - 11.84
      - periods
+     - ≤ 16 periods
      - schematic
-   * - worst residual offset over fixed mismatch seeds, with the extracted comparator (trim_mismatch)
-     - -418.6 to 246.3
-     - 
-     - 
+   * - residual offset after calibration, referred to the sensor (wenlock: trim)
+     - tt
+     - -35.45
+     - -34.17 (3 runs)
+     - 32.60
      - aF
+     - -150 to 150 aF
      - schematic
-   * - input offset sigma of the extracted comparator (comparator_offset)
+   * - 
+     - slow_cold
+     - -42.28
+     - -39.61 (3 runs)
+     - 42.44
+     - aF
+     - -150 to 150 aF
+     - schematic
+   * - 
+     - fast_hot
+     - -31.09
+     - -11.99 (3 runs)
+     - 11.75
+     - aF
+     - -150 to 150 aF
+     - schematic
+   * - modulation periods from enable to done (wenlock: trim_time)
+     - tt
+     - 11.84
+     - 11.84 (3 runs)
+     - 11.84
+     - periods
+     - ≤ 16 periods
+     - schematic
+   * - 
+     - slow_cold
+     - 11.84
+     - 11.84 (3 runs)
+     - 11.84
+     - periods
+     - ≤ 16 periods
+     - schematic
+   * - 
+     - fast_hot
+     - 11.84
+     - 11.84 (3 runs)
+     - 11.84
+     - periods
+     - ≤ 16 periods
+     - schematic
+   * - worst residual offset over fixed mismatch seeds, with the extracted comparator (wenlock: trim_mismatch)
+     - tt
+     - -398.1
+     - -36.01 (24 runs)
+     - 185.7
+     - aF
+     - -500 to 500 aF
+     - schematic
+   * - input offset sigma of the extracted comparator (wenlock: comparator_offset)
+     - tt
      - 
-     - 
+     - sigma 1.945
      - 
      - mV
+     - ≤ 3 mV
+     - command bench
+   * - C/V gain after trim (wenlock: cv_gain)
+     - tt
+     - 25.79
+     - 25.79
+     - 25.79
+     - uV/aF
+     - 20 to 32 uV/aF
      - schematic
-   * - C/V gain after trim (cv_gain)
-     - 25.78
+   * - 
+     - slow_cold
      - 23.57
+     - 23.57
+     - 23.57
+     - uV/aF
+     - 20 to 32 uV/aF
+     - schematic
+   * - 
+     - fast_hot
+     - 28.36
+     - 28.36
      - 28.36
      - uV/aF
+     - 20 to 32 uV/aF
      - schematic
-   * - charge-amplifier loop, loaded by the comparator and trim network (cv_phase_margin)
+   * - charge-amplifier loop, loaded by the comparator and trim network (wenlock: cv_phase_margin)
      - 
      - 
-     - 
-     - degrees
-     - no figure
-   * - common-mode feedback loop of the charge amplifier (cmfb_phase_margin)
-     - 
-     - 
+     - 2 of 3 runs gave no value: at fast_hot, no line 'pm_deg = number' was printed (only: sum_error_mv, out_dm_mv, dc_gain_db, unity_hz, phase_unity)
      - 
      - degrees
+     - ≥ 60 degrees
      - no figure
-   * - DAC buffer in unity gain, driving its trim plates (buffer_phase_margin)
+   * - common-mode feedback loop of the charge amplifier (wenlock: cmfb_phase_margin)
+     - 
+     - 
+     - 2 of 3 runs gave no value: at fast_hot, no line 'pm_deg = number' was printed (only: sum_error_mv, out_dm_mv, dc_gain_db, unity_hz, phase_unity)
+     - 
+     - degrees
+     - ≥ 45 degrees
+     - no figure
+   * - DAC buffer in unity gain, driving its trim plates (wenlock: buffer_phase_margin)
+     - tt
      - 89.53
+     - 89.53
+     - 89.53
+     - degrees
+     - ≥ 45 degrees
+     - schematic
+   * - 
+     - slow_cold
      - 105.1
+     - 105.1
+     - 105.1
+     - degrees
+     - ≥ 45 degrees
+     - schematic
+   * - 
+     - fast_hot
+     - 74.53
+     - 74.53
      - 74.53
      - degrees
+     - ≥ 45 degrees
      - schematic
-   * - power-on settling of the summing nodes and output common mode, from a supply ramp with rst_n low for 20 us (startup)
+   * - power-on settling of the summing nodes and output common mode, from a supply ramp with rst_n low for 20 us (wenlock: startup)
+     - tt
      - 70.71
+     - 70.71
+     - 70.71
+     - us
+     - ≤ 100 us
+     - schematic
+   * - 
+     - slow_cold
      - 13.28
+     - 13.28
+     - 13.28
+     - us
+     - ≤ 100 us
+     - schematic
+   * - 
+     - fast_hot
+     - 212.4
+     - 212.4
      - 212.4
      - us
+     - ≤ 100 us
      - schematic
-   * - input-referred noise at 25 kHz, estimated from .noise (noise)
+   * - input-referred noise at 25 kHz, estimated from .noise (wenlock: noise)
+     - tt
      - 0.0695
-     - 
-     - 
+     - 0.0695
+     - 0.0695
      - aF/rtHz
+     - ≤ 0.06 aF/rtHz
      - schematic
-   * - power after calibration (power)
-     - 14.07 to 15.03
-     - 
-     - 
+   * - power after calibration (wenlock: power)
+     - tt
+     - 14.07
+     - 15.03 (3 runs)
+     - 15.03
      - uW
+     - ≤ 45 uW
      - schematic
-   * - supply current after calibration (supply_current)
-     - 12.95 to 14.88
-     - 
-     - 
+   * - supply current after calibration (wenlock: supply_current)
+     - tt
+     - 12.95
+     - 14.88 (3 runs)
+     - 14.88
      - uA
+     - ≤ 15 uA
      - schematic
-   * - residual offset of the real-number model against the transistors (model_agreement)
-     - 
-     - 
-     - 
+   * - residual offset of the real-number model against the transistors (wenlock: model_agreement)
+     - tt
+     - 43.05
+     - 43.05
+     - 43.05
      - aF
-     - no figure
-   * - self-checking controller bench around the model (logic_bench)
-     - 
-     - 
-     - 
+     - ≤ 100 aF
+     - model against transistors
+   * - 
+     - slow_cold
+     - 67.55
+     - 67.55
+     - 67.55
+     - aF
+     - ≤ 100 aF
+     - model against transistors
+   * - 
+     - fast_hot
+     - 7.463
+     - 7.463
+     - 7.463
+     - aF
+     - ≤ 100 aF
+     - model against transistors
+   * - self-checking controller bench around the model (wenlock: logic_bench)
+     - tt
+     - 0
+     - 0
+     - 0
      - failures
-     - no figure
-   * - controller outputs unknown after reset, in Icarus (logic_reset)
-     - 
-     - 
-     - 
+     - ≤ 0 failures
+     - command bench
+   * - controller outputs unknown after reset, in Icarus (wenlock: logic_reset)
+     - tt
+     - 0
+     - 0
+     - 0
      - outputs
-     - no figure
-   * - routing and DRC violations of the controller's stock OpenROAD flow (flow_route)
-     - 
-     - 
-     - 
+     - ≤ 0 outputs
+     - command bench
+   * - routing and DRC violations of the controller's stock OpenROAD flow (wenlock: flow_route)
+     - tt
+     - 0
+     - 0
+     - 0
      - violations
-     - no figure
-   * - worst setup slack at the slow and fast corners with a 5% derate (flow_setup)
-     - 
-     - 
-     - 
+     - ≤ 0 violations
+     - command bench
+   * - worst setup slack at the slow and fast corners with a 5% derate (wenlock: flow_setup)
+     - tt
+     - 1247
+     - 1247
+     - 1247
      - ns
-     - no figure
-   * - worst hold slack at the slow and fast corners with a 5% derate (flow_hold)
-     - 
-     - 
-     - 
+     - ≥ 0 ns
+     - command bench
+   * - worst hold slack at the slow and fast corners with a 5% derate (wenlock: flow_hold)
+     - tt
+     - 0.1150
+     - 0.1150
+     - 0.1150
      - ns
-     - no figure
-   * - two-sample gain C/(C + Cp) of the sampler, (fa - fb) over V_hi - V_lo of outn - outp; above 1 the measurement is wrong (cds_gain)
-     - 0.9227
-     - 0.9302
-     - 0.9126
+     - ≥ 0 ns
+     - command bench
+   * - two-sample gain C/(C + Cp) of the sampler, (fa - fb) over V_hi - V_lo of outn - outp; above 1 the measurement is wrong (wenlock: cds_gain)
+     - tt
+     - 0.9184
+     - 0.9184
+     - 0.9184
      - 
+     - 0.9 to 1
      - schematic
-   * - wrong decisions of sampler and comparator at steps of +-0.1 V and +-0.76 V, and at +0.1 V right after -0.76 V (cds_sign)
+   * - 
+     - slow_cold
+     - 0.9260
+     - 0.9260
+     - 0.9260
+     - 
+     - 0.9 to 1
+     - schematic
+   * - 
+     - fast_hot
+     - 0.9084
+     - 0.9084
+     - 0.9084
+     - 
+     - 0.9 to 1
+     - schematic
+   * - wrong decisions of sampler and comparator at steps of +-0.1 V and +-0.76 V, and at +0.1 V right after -0.76 V (wenlock: cds_sign)
+     - tt
      - 0
      - 0
      - 0
      - decisions
+     - ≤ 0 decisions
      - schematic
-   * - share of a constant differential level on the outputs that reaches the comparator, between two frames with the same drift; 4 % of 100 mV is one fine step (cds_baseline)
-     - 5.6e-16
-     - 5.6e-16
-     - 5e-07
-     - 
+   * - 
+     - slow_cold
+     - 0
+     - 0
+     - 0
+     - decisions
+     - ≤ 0 decisions
      - schematic
-   * - feedback time constant Rf Cf after reset, from the relaxation of a charge step (pseudo_res_tau)
-     - 50.00
-     - -46.01
-     - 1.451
-     - ms
+   * - 
+     - fast_hot
+     - 0
+     - 0
+     - 0
+     - decisions
+     - ≤ 0 decisions
      - schematic
-   * - rms noise of one two-sample decision, estimated from .noise with kT/C of both sampling capacitors, referred to the sensor (decision_noise)
-     - 
-     - 
-     - 
-     - aF
-     - no figure
-   * - residual at small imbalances and just above a coarse threshold (trim_small)
-     - -25.33 to 25.19
-     - -39.11 to 39.26
-     - -59.39 to 16.23
-     - aF
-     - schematic
-   * - residual with the power-on reset released in the high excitation phase (trim_reset_high)
-     - 
-     - 
-     - -11.80 to 11.84
-     - aF
-     - schematic
-   * - DAC buffer output less its ladder voltage at the lowest codes in use and at full scale, coarse (fine = 0) and fine range with its half step (fine = 1) (buffer_error)
-     - -0.2940 to -0.2023
-     - -0.0438 to 0.0187
-     - -0.6751 to -0.5361
-     - mV
-     - schematic
-   * - fine DAC buffer output less its ladder voltage at the half step alone, 7.8 mV, the lowest level that a fine plate carries (buffer_error_half)
-     - -0.1594
-     - 0.0497
-     - -0.4681
-     - mV
-     - schematic
-   * - DAC buffer output at code 0, both ranges (buffer_floor)
-     - -0.1594 to 0.5968
-     - 0.0497 to 0.8266
-     - -0.4681 to 0.5313
-     - mV
-     - schematic
-   * - least drain-source voltage above saturation over the buffer's devices at full scale, both ranges (buffer_headroom)
-     - 28.92 to 28.93
-     - 35.68 to 35.72
-     - 15.02 to 15.03
-     - mV
-     - schematic
-   * - DAC buffer in unity gain at the lowest coarse code, each range with its own plate (buffer_phase_margin_low)
-     - 87.86 to 88.11
-     - 92.11 to 95.10
-     - 82.90 to 84.86
-     - degrees
-     - schematic
-   * - fine DAC buffer in unity gain at full scale, driving its own C2 plate (buffer_phase_margin_fine)
-     - 90.66
-     - 106.3
-     - 75.62
-     - degrees
-     - schematic
-   * - follower that sets the sampler's reference vcmc, loaded by the sampler with its reset closed (vcmc_phase_margin)
-     - 88.94
-     - 89.37
-     - 88.80
-     - degrees
-     - schematic
-   * - drift of the summing nodes' common mode from 1 ms to 50 ms after the reset opens, excitation running; 3 mV moves the input pair's gate leakage by under 4 % (hold_sum_cm)
-     - -0.8033 to 0.0318
-     - 
-     - 
-     - mV
-     - schematic
-   * - drift of the summing nodes' difference from 1 ms to 50 ms after the reset opens (hold_sum_dm)
-     - -2.426 to 1.666
-     - 
-     - 
-     - mV
-     - schematic
-   * - drift of the outputs' common mode from 1 ms to 50 ms after the reset opens (hold_out_cm)
-     - -150.2 to 15.13
-     - 
-     - 
-     - mV
-     - schematic
-   * - drift of outn - outp from 1 ms to 50 ms after the reset opens; 5 mV is 2.5 % of the 0.2 V swing a side and the differential leakage that Rf carries (hold_out_dm)
-     - -671.2 to 688.0
-     - 
-     - 
-     - mV
-     - schematic
-   * - drift of the summing nodes' common mode from 1 ms to 50 ms after the reset opens, at every corner without mismatch (hold_corners_sum_cm)
-     - 0.0077
-     - 0.0111
-     - -0.0005
-     - mV
-     - schematic
-   * - drift of the summing nodes' difference from 1 ms to 50 ms after the reset opens, at every corner without mismatch (hold_corners_sum_dm)
-     - 0.00087
-     - -0.00097
-     - -4.3e-05
-     - mV
-     - schematic
-   * - drift of the outputs' common mode from 1 ms to 50 ms after the reset opens, at every corner without mismatch (hold_corners_out_cm)
-     - 0.0002
-     - 0.0001
-     - 0.0017
-     - mV
-     - schematic
-   * - drift of outn - outp from 1 ms to 50 ms after the reset opens, at every corner without mismatch (hold_corners_out_dm)
-     - 3.013
-     - -3.045
-     - -0.1277
-     - mV
-     - schematic
-   * - input common-mode servo loop, operating point from a power-up through the reset (icmfb_phase_margin)
-     - 
-     - 
-     - 
-     - degrees
-     - no figure
-   * - power-on settling with the servo's target 10 mV either side of the CMFB's, and with mismatch (startup_targets)
-     - 13.41 to 611.3
-     - 
-     - 
-     - us
-     - schematic
-   * - summing nodes' common mode 100 us after power-on less its settled level, servo target at vcm and 10 mV either side; the sinks must not pull charge from the summing nodes when the reset opens (startup_sum_cm)
-     - -25.30 to 1.784
-     - 
-     - 
-     - mV
-     - schematic
-   * - settled summing-node common mode less the output common mode; 30 mV puts 7.5 mV across each of the four Rf stages, which lowers Rf by under 3 % (servo_offset)
-     - 11.70
-     - -1.524
-     - 35.95
-     - mV
-     - schematic
-   * - controller's directed test: search, enable at every phase, every event at its own edge, Cf reset only during calibration, enable dropped twice, reset mid-search, mod stopped while arming and running, half-step rules (ctrl_directed)
+   * - share of a constant differential level on the outputs that reaches the comparator, between two frames with the same drift; 4 % of 100 mV is one fine step (wenlock: cds_baseline)
+     - tt
+     - 0
+     - 0
      - 0
      - 
+     - ≤ 0.04
+     - schematic
+   * - 
+     - slow_cold
+     - 2.8e-16
+     - 2.8e-16
+     - 2.8e-16
      - 
+     - ≤ 0.04
+     - schematic
+   * - 
+     - fast_hot
+     - 5e-07
+     - 5e-07
+     - 5e-07
+     - 
+     - ≤ 0.04
+     - schematic
+   * - feedback time constant Rf Cf after reset, from the relaxation of a charge step (wenlock: pseudo_res_tau)
+     - tt
+     - 32.84
+     - 32.84
+     - 32.84
+     - ms
+     - ≥ 1 ms
+     - schematic
+   * - 
+     - slow_cold
+     - 48.50
+     - 48.50
+     - 48.50
+     - ms
+     - ≥ 1 ms
+     - schematic
+   * - 
+     - fast_hot
+     - 1.387
+     - 1.387
+     - 1.387
+     - ms
+     - ≥ 1 ms
+     - schematic
+   * - rms noise of one two-sample decision, estimated from .noise with kT/C of both sampling capacitors, referred to the sensor (wenlock: decision_noise)
+     - 
+     - 
+     - 2 of 3 runs gave no value: at fast_hot, no line 'decision_noise_af = number' was printed (only: sum_error_mv, out_dm_mv)
+     - 
+     - aF
+     - ≤ 15 aF
+     - no figure
+   * - residual at small imbalances and just above a coarse threshold (wenlock: trim_small)
+     - tt
+     - -25.35
+     - -21.82 (3 runs)
+     - 25.21
+     - aF
+     - -150 to 150 aF
+     - schematic
+   * - 
+     - slow_cold
+     - -39.11
+     - -15.97 (3 runs)
+     - 39.27
+     - aF
+     - -150 to 150 aF
+     - schematic
+   * - 
+     - fast_hot
+     - -59.41
+     - -49.70 (3 runs)
+     - -16.21
+     - aF
+     - -150 to 150 aF
+     - schematic
+   * - residual with the power-on reset released in the high excitation phase (wenlock: trim_reset_high)
+     - fast_hot
+     - -11.81
+     - -0.0658 (2 runs)
+     - 11.68
+     - aF
+     - -150 to 150 aF
+     - schematic
+   * - DAC buffer output less its ladder voltage at the lowest codes in use and at full scale, coarse (fine = 0) and fine range with its half step (fine = 1) (wenlock: buffer_error)
+     - tt
+     - -0.2940
+     - -0.2356 (6 runs)
+     - -0.2023
+     - mV
+     - -1 to 1 mV
+     - schematic
+   * - 
+     - slow_cold
+     - -0.0438
+     - -0.0044 (6 runs)
+     - 0.0187
+     - mV
+     - -1 to 1 mV
+     - schematic
+   * - 
+     - fast_hot
+     - -0.6751
+     - -0.5883 (6 runs)
+     - -0.5361
+     - mV
+     - -1 to 1 mV
+     - schematic
+   * - fine DAC buffer output less its ladder voltage at the half step alone, 7.8 mV, the lowest level that a fine plate carries (wenlock: buffer_error_half)
+     - tt
+     - -0.1594
+     - -0.1594
+     - -0.1594
+     - mV
+     - -1 to 1 mV
+     - schematic
+   * - 
+     - slow_cold
+     - 0.0497
+     - 0.0497
+     - 0.0497
+     - mV
+     - -1 to 1 mV
+     - schematic
+   * - 
+     - fast_hot
+     - -0.4681
+     - -0.4681
+     - -0.4681
+     - mV
+     - -1 to 1 mV
+     - schematic
+   * - DAC buffer output at code 0, both ranges (wenlock: buffer_floor)
+     - tt
+     - -0.1594
+     - 0.2187 (2 runs)
+     - 0.5968
+     - mV
+     - ≤ 5 mV
+     - schematic
+   * - 
+     - slow_cold
+     - 0.0497
+     - 0.4382 (2 runs)
+     - 0.8266
+     - mV
+     - ≤ 5 mV
+     - schematic
+   * - 
+     - fast_hot
+     - -0.4681
+     - 0.0316 (2 runs)
+     - 0.5313
+     - mV
+     - ≤ 5 mV
+     - schematic
+   * - least drain-source voltage above saturation over the buffer's devices at full scale, both ranges (wenlock: buffer_headroom)
+     - tt
+     - 28.92
+     - 28.93 (2 runs)
+     - 28.93
+     - mV
+     - ≥ 0 mV
+     - schematic
+   * - 
+     - slow_cold
+     - 35.68
+     - 35.70 (2 runs)
+     - 35.72
+     - mV
+     - ≥ 0 mV
+     - schematic
+   * - 
+     - fast_hot
+     - 15.02
+     - 15.03 (2 runs)
+     - 15.03
+     - mV
+     - ≥ 0 mV
+     - schematic
+   * - DAC buffer in unity gain at the lowest coarse code, each range with its own plate (wenlock: buffer_phase_margin_low)
+     - tt
+     - 87.86
+     - 87.98 (2 runs)
+     - 88.11
+     - degrees
+     - ≥ 45 degrees
+     - schematic
+   * - 
+     - slow_cold
+     - 92.11
+     - 93.61 (2 runs)
+     - 95.10
+     - degrees
+     - ≥ 45 degrees
+     - schematic
+   * - 
+     - fast_hot
+     - 82.90
+     - 83.88 (2 runs)
+     - 84.86
+     - degrees
+     - ≥ 45 degrees
+     - schematic
+   * - fine DAC buffer in unity gain at full scale, driving its own C2 plate (wenlock: buffer_phase_margin_fine)
+     - tt
+     - 90.66
+     - 90.66
+     - 90.66
+     - degrees
+     - ≥ 45 degrees
+     - schematic
+   * - 
+     - slow_cold
+     - 106.3
+     - 106.3
+     - 106.3
+     - degrees
+     - ≥ 45 degrees
+     - schematic
+   * - 
+     - fast_hot
+     - 75.62
+     - 75.62
+     - 75.62
+     - degrees
+     - ≥ 45 degrees
+     - schematic
+   * - follower that sets the sampler's reference vcmc, loaded by the sampler with its reset closed (wenlock: vcmc_phase_margin)
+     - tt
+     - 88.94
+     - 88.94
+     - 88.94
+     - degrees
+     - ≥ 45 degrees
+     - schematic
+   * - 
+     - slow_cold
+     - 89.37
+     - 89.37
+     - 89.37
+     - degrees
+     - ≥ 45 degrees
+     - schematic
+   * - 
+     - fast_hot
+     - 88.80
+     - 88.80
+     - 88.80
+     - degrees
+     - ≥ 45 degrees
+     - schematic
+   * - drift of the summing nodes' common mode from 1 ms to 50 ms after the reset opens, excitation running; 3 mV moves the input pair's gate leakage by under 4 % (wenlock: hold_sum_cm)
+     - tt
+     - -0.8033
+     - -0.1540 (8 runs)
+     - 0.0318
+     - mV
+     - -3 to 3 mV
+     - schematic
+   * - drift of the summing nodes' difference from 1 ms to 50 ms after the reset opens (wenlock: hold_sum_dm)
+     - tt
+     - -2.426
+     - 0.3404 (8 runs)
+     - 1.666
+     - mV
+     - -3 to 3 mV
+     - schematic
+   * - drift of the outputs' common mode from 1 ms to 50 ms after the reset opens (wenlock: hold_out_cm)
+     - tt
+     - -150.2
+     - -93.34 (8 runs)
+     - 15.13
+     - mV
+     - -3 to 3 mV
+     - schematic
+   * - drift of outn - outp from 1 ms to 50 ms after the reset opens; 5 mV is 2.5 % of the 0.2 V swing a side and the differential leakage that Rf carries (wenlock: hold_out_dm)
+     - tt
+     - -671.2
+     - 297.4 (8 runs)
+     - 688.0
+     - mV
+     - -5 to 5 mV
+     - schematic
+   * - drift of the summing nodes' common mode from 1 ms to 50 ms after the reset opens, at every corner without mismatch (wenlock: hold_corners_sum_cm)
+     - tt
+     - 0.0077
+     - 0.0077
+     - 0.0077
+     - mV
+     - -3 to 3 mV
+     - schematic
+   * - 
+     - slow_cold
+     - 0.0111
+     - 0.0111
+     - 0.0111
+     - mV
+     - -3 to 3 mV
+     - schematic
+   * - 
+     - fast_hot
+     - -0.0005
+     - -0.0005
+     - -0.0005
+     - mV
+     - -3 to 3 mV
+     - schematic
+   * - drift of the summing nodes' difference from 1 ms to 50 ms after the reset opens, at every corner without mismatch (wenlock: hold_corners_sum_dm)
+     - tt
+     - 0.00087
+     - 0.00087
+     - 0.00087
+     - mV
+     - -3 to 3 mV
+     - schematic
+   * - 
+     - slow_cold
+     - -0.00097
+     - -0.00097
+     - -0.00097
+     - mV
+     - -3 to 3 mV
+     - schematic
+   * - 
+     - fast_hot
+     - -4.3e-05
+     - -4.3e-05
+     - -4.3e-05
+     - mV
+     - -3 to 3 mV
+     - schematic
+   * - drift of the outputs' common mode from 1 ms to 50 ms after the reset opens, at every corner without mismatch (wenlock: hold_corners_out_cm)
+     - tt
+     - 0.0002
+     - 0.0002
+     - 0.0002
+     - mV
+     - -3 to 3 mV
+     - schematic
+   * - 
+     - slow_cold
+     - 0.0001
+     - 0.0001
+     - 0.0001
+     - mV
+     - -3 to 3 mV
+     - schematic
+   * - 
+     - fast_hot
+     - 0.0017
+     - 0.0017
+     - 0.0017
+     - mV
+     - -3 to 3 mV
+     - schematic
+   * - drift of outn - outp from 1 ms to 50 ms after the reset opens, at every corner without mismatch (wenlock: hold_corners_out_dm)
+     - tt
+     - 3.013
+     - 3.013
+     - 3.013
+     - mV
+     - -5 to 5 mV
+     - schematic
+   * - 
+     - slow_cold
+     - -3.045
+     - -3.045
+     - -3.045
+     - mV
+     - -5 to 5 mV
+     - schematic
+   * - 
+     - fast_hot
+     - -0.1277
+     - -0.1277
+     - -0.1277
+     - mV
+     - -5 to 5 mV
+     - schematic
+   * - input common-mode servo loop, operating point from a power-up through the reset (wenlock: icmfb_phase_margin)
+     - 
+     - 
+     - 2 of 3 runs gave no value: at fast_hot, no line 'pm_deg = number' was printed (only: sum_error_mv, out_dm_mv, dc_gain_db, unity_hz, phase_unity)
+     - 
+     - degrees
+     - ≥ 45 degrees
+     - no figure
+   * - power-on settling with the servo's target 10 mV either side of the CMFB's, and with mismatch (wenlock: startup_targets)
+     - tt
+     - 13.41
+     - 63.25 (16 runs)
+     - 611.3
+     - us
+     - ≤ 100 us
+     - schematic
+   * - summing nodes' common mode 100 us after power-on less its settled level, servo target at vcm and 10 mV either side; the sinks must not pull charge from the summing nodes when the reset opens (wenlock: startup_sum_cm)
+     - tt
+     - -25.30
+     - -9.995 (24 runs)
+     - 1.784
+     - mV
+     - -5 to 5 mV
+     - schematic
+   * - settled summing-node common mode less the output common mode; 30 mV puts 7.5 mV across each of the four Rf stages, which lowers Rf by under 3 % (wenlock: servo_offset)
+     - tt
+     - 11.70
+     - 11.70
+     - 11.70
+     - mV
+     - -30 to 30 mV
+     - schematic
+   * - 
+     - slow_cold
+     - -1.524
+     - -1.524
+     - -1.524
+     - mV
+     - -30 to 30 mV
+     - schematic
+   * - 
+     - fast_hot
+     - 35.95
+     - 35.95
+     - 35.95
+     - mV
+     - -30 to 30 mV
+     - schematic
+   * - fine trim step from the plate charge of fine code 31 through the charge amplifier; half of it must stay within the 40 aF of fine quantization in the residual budget (wenlock: model_fine_step)
+     - tt
+     - 72.27
+     - 72.27
+     - 72.27
+     - aF
+     - ≤ 80 aF
+     - schematic
+   * - 
+     - slow_cold
+     - 78.89
+     - 78.89
+     - 78.89
+     - aF
+     - ≤ 80 aF
+     - schematic
+   * - 
+     - fast_hot
+     - 65.54
+     - 65.54
+     - 65.54
+     - aF
+     - ≤ 80 aF
+     - schematic
+   * - fine code 31 with its half step over one coarse step; the coarse search leaves the target up to 1.53 steps above its result (wenlock: model_fine_span)
+     - tt
+     - 1.968
+     - 1.968
+     - 1.968
+     - coarse steps
+     - ≥ 1.53 coarse steps
+     - schematic
+   * - 
+     - slow_cold
+     - 1.968
+     - 1.968
+     - 1.968
+     - coarse steps
+     - ≥ 1.53 coarse steps
+     - schematic
+   * - 
+     - fast_hot
+     - 1.971
+     - 1.971
+     - 1.971
+     - coarse steps
+     - ≥ 1.53 coarse steps
+     - schematic
+   * - largest departure of a fine code's trim from the line through codes 0 and 31; a quarter of a fine step is the residual budget's fine nonlinearity (wenlock: model_fine_inl)
+     - tt
+     - 1.829
+     - 1.829
+     - 1.829
+     - aF
+     - ≤ 18 aF
+     - schematic
+   * - 
+     - slow_cold
+     - 4.324
+     - 4.324
+     - 4.324
+     - aF
+     - ≤ 18 aF
+     - schematic
+   * - 
+     - fast_hot
+     - 2.546
+     - 2.546
+     - 2.546
+     - aF
+     - ≤ 18 aF
+     - schematic
+   * - trim of coarse code 31, against the specification's coarse range of 31 fF (wenlock: model_coarse_range)
+     - tt
+     - 35842
+     - 35842
+     - 35842
+     - aF
+     - ≥ 31000 aF
+     - schematic
+   * - 
+     - slow_cold
+     - 39135
+     - 39135
+     - 39135
+     - aF
+     - ≥ 31000 aF
+     - schematic
+   * - 
+     - fast_hot
+     - 32495
+     - 32495
+     - 32495
+     - aF
+     - ≥ 31000 aF
+     - schematic
+   * - controller's directed test: search, enable at every phase, every event at its own edge, Cf reset only during calibration, enable dropped twice, reset mid-search, mod stopped while arming and running, half-step rules (wenlock: ctrl_directed)
+     - tt
+     - 0
+     - 0
+     - 0
      - failures
-     - configured
-   * - input offset sigma of the extracted comparator (comparator_offset_extracted)
+     - ≤ 0 failures
+     - command bench
+   * - latches in the controller's synthesised netlist (wenlock: flow_latches)
+     - tt
+     - 0
+     - 0
+     - 0
+     - latches
+     - ≤ 0 latches
+     - command bench
+   * - ports of the controller's synthesised and final netlists that differ from the RTL's in name, direction or width (wenlock: flow_ports)
+     - tt
+     - 0
+     - 0
+     - 0
+     - ports
+     - ≤ 0 ports
+     - command bench
+   * - density and coverage rules of the kit's DRC on the controller's routed block, which route_violations leaves out (wenlock: flow_density)
+     - tt
+     - 15.00
+     - 15.00
+     - 15.00
+     - violations
+     - ≤ 0 violations
+     - command bench
+   * - standard-cell area of the routed controller, without fill, recorded (wenlock: flow_area)
+     - tt
+     - 4610
+     - 4610
+     - 4610
+     - um2
+     - none
+     - command bench
+   * - standard cells of the routed controller, without fill, recorded (wenlock: flow_cells)
+     - tt
+     - 332.0
+     - 332.0
+     - 332.0
+     - cells
+     - none
+     - command bench
+   * - slew, capacitance and fanout violations of the controller's routed block, worst of the slow and fast corners (wenlock: flow_electrical)
+     - tt
+     - 0
+     - 0
+     - 0
+     - violations
+     - ≤ 0 violations
+     - command bench
+   * - input offset sigma of the extracted comparator (comparator: comparator_offset_extracted)
+     - tt
      - 
-     - 
+     - sigma 1.945
      - 
      - mV
-     - no figure
+     - ≤ 3 mV
+     - layout
 
 .. end of results
 
