@@ -42,6 +42,13 @@ def run_deck(circuit, control):
     return figures, result.stdout + result.stderr
 
 
+def measured(test, circuit, control, name):
+    """The figure name of a deck, which the test requires to be printed."""
+    figures, log = run_deck(circuit, control)
+    test.assertIn(name, figures, log)
+    return figures[name]
+
+
 def two_pole(gain, first_hz, second_hz, sign=""):
     """Loop gain gain/((1 + s/w1)(1 + s/w2)) from two buffered RC poles."""
     first_cap = 1 / (2 * math.pi * 1e3 * first_hz)
@@ -114,9 +121,7 @@ let early = 60u
 let late = 545u
 {lines}
 print tau_ms"""
-        figures, log = run_deck(circuit, control)
-        self.assertIn("tau_ms", figures, log)
-        return figures["tau_ms"]
+        return measured(self, circuit, control, "tau_ms")
 
     def test_known_decays(self):
         for tau in (2e-3, 0.2e-3):
@@ -195,9 +200,7 @@ let sample_cap = {sample_cap}
 set temp = 27
 {lines}
 print decision_noise_af"""
-        figures, log = run_deck(circuit, control)
-        self.assertIn("decision_noise_af", figures, log)
-        return figures["decision_noise_af"]
+        return measured(self, circuit, control, "decision_noise_af")
 
     def test_rc_noise_of_two_samples(self):
         # Two samples 17.5 us apart of kT/C noise with tau = 1 us are uncorrelated: 2 kT/C, plus kT/C a side sampled

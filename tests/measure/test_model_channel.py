@@ -31,11 +31,18 @@ class ChannelModelTest(unittest.TestCase):
     def tearDownClass(cls):
         shutil.rmtree(cls.folder)
 
-    def run_model(self, imbalance, params=PARAMS, extra=()):
+    def run_model(self, imbalance, params=PARAMS, extra=("+noiseless",)):
         table = os.path.join(self.folder, f"run_{imbalance}.txt")
         result = subprocess.run(["vvp", "-n", self.binary, f"+params={params}", f"+imbalance={imbalance}",
-                                 f"+table={table}", "+noiseless", *extra], capture_output=True, text=True)
+                                 f"+table={table}", *extra], capture_output=True, text=True)
         return result, table
+
+    def params_without(self, name):
+        """A copy of the tt parameter file without one parameter."""
+        path = os.path.join(self.folder, f"without_{name}.params")
+        with open(PARAMS) as source, open(path, "w") as target:
+            target.writelines(line for line in source if not line.startswith(f"{name} "))
+        return path
 
     def codes(self, output):
         line = [text for text in output.splitlines() if "done at" in text][0]
@@ -59,24 +66,17 @@ class ChannelModelTest(unittest.TestCase):
 
     def test_missing_parameter_stops(self):
         print("a parameter file without cds_gain must stop the model")
-        broken = os.path.join(self.folder, "broken.params")
-        with open(PARAMS) as source, open(broken, "w") as target:
-            target.writelines(line for line in source if not line.startswith("cds_gain "))
-        result, table = self.run_model("0.1", broken)
+        result, table = self.run_model("0.1", self.params_without("cds_gain"))
         self.assertIn("cds_gain is missing", result.stdout)
         self.assertIn("FATAL", result.stdout)
 
     def test_noise_figure_needed_only_with_noise(self):
         print("a file without decision_noise serves a noiseless run and stops a noisy one")
-        quiet = os.path.join(self.folder, "quiet.params")
-        with open(PARAMS) as source, open(quiet, "w") as target:
-            target.writelines(line for line in source if not line.startswith("decision_noise "))
+        quiet = self.params_without("decision_noise")
         result, table = self.run_model("0.1", quiet)
         self.assertEqual(result.returncode, 0, result.stdout)
         self.assertNotIn("FATAL", result.stdout)
-        noisy = subprocess.run(["vvp", "-n", self.binary, f"+params={quiet}", "+imbalance=0.1",
-                                f"+table={os.path.join(self.folder, 'noisy.txt')}", "+seed=1"],
-                               capture_output=True, text=True)
+        noisy, table = self.run_model("0.1", quiet, extra=("+seed=1",))
         self.assertIn("decision_noise is missing", noisy.stdout)
 
     def test_missing_file_stops(self):
