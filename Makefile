@@ -187,10 +187,25 @@ sweep:
 	echo "sweep: $(SWEEP_CASES) cases in $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
-# Sign-off, every check of every configuration
+# Sign-off, every check of every configuration, the configurations side by side on every core, the
+# channel's first because it runs longest. Each line is printed as it comes, behind its configuration's
+# name, and each configuration's whole output is kept in build/NAME.signoff.log; the verdicts come last.
+SIGNOFF_ORDER := $(CONFIG) $(filter-out $(CONFIG),$(CONFIGS))
 signoff: all
 	$(call need,signoff)
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p $(BUILD)
+	@status=0; pids=(); \
+	for config in $(SIGNOFF_ORDER); do \
+	  name=$$(basename $$config .toml); \
+	  ( set -o pipefail; signoff run $$config 2>&1 | tee $(BUILD)/$$name.signoff.log | sed -u "s/^/$$name: /" ) & \
+	  pids+=($$!); \
+	done; \
+	for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	echo "== verdicts"; \
+	for config in $(SIGNOFF_ORDER); do \
+	  name=$$(basename $$config .toml); echo "$$name: $$(tail -n 1 $(BUILD)/$$name.signoff.log)"; \
+	done; \
+	exit $$status
 
 # What CI runs
 test: all measure-test flow-test logic-figures-test

@@ -4,8 +4,14 @@
 .param vexc=0.5
 .param reset_at=18.75u
 .param enable_at=58.75u
-.param accel_at={enable_at+660u}
-.param stop_at={accel_at+160u}
+* en rises 17.5 us into a low phase of mod, after that frame's R12, so the controller arms at the
+* next R12 and takes its eleventh decision eleven periods later: done rises at R13, 473.75 us
+* after en, whatever the imbalance. step_measure.py reads the residual from the frames that start
+* one period after done, and the gain from those that start one period after the 1 g step, so the
+* step comes as the second residual frame ends and the run stops 1 us after the second gain frame ends.
+.param done_at={enable_at+473.75u}
+.param accel_at={done_at+117.5u}
+.param stop_at={accel_at+121u}
 
 * Supplies ramp up in 10 us; references through their source impedances
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -16,9 +22,13 @@ iref vdd_ref ibias 1u
 vdd_ref vdd_ref 0 pwl(0 0 10u {vdd})
 rshunt vdd_ref ibias 100meg
 
-* Clock 400 kHz; mod, exc and excb change on falling clock edges, 16 clocks a frame
-vclk clk_source 0 pulse(0 {vdd} 0 5n 5n 1.245u 2.5u)
-rclk clk_source clk 100
+* Clock 400 kHz, rising at 0 and every 2.5 us; mod, exc and excb change on falling clock edges,
+* 16 clocks a frame. The clock is digital and reaches only the controller, so its edges set no
+* breakpoints in the analog solution (design notes, CPU time of the sign-off).
+vclk_rate clk_rate 0 1
+aclk clk_rate clk clock_400k
+.model clock_400k d_osc(cntl_array=[0 1] freq_array=[400k 400k] duty_cycle=0.5 init_phase=180
++ rise_delay=1n fall_delay=1n)
 vmod mod_source 0 pulse(0 {vdd} 21.25u 5n 5n 19.995u 40u)
 rmod mod_source mod 100
 vexc exc_source 0 pulse(0 {vexc} 21.25u 20n 20n 19.98u 40u)
@@ -69,5 +79,8 @@ run
 set wr_vecnames
 set wr_singlescale
 wrdata calib.txt v(outp) v(outn) v(mod) v(en) v(done) v(acc) v(vdd) v(vref) v(ibias) i(vdd) i(vref)
+* Wall time of the run (ngspice names it elapsed) and its CPU time, for the README's benchmarks
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -104,7 +104,11 @@ def main(argv=None):
     parser.add_argument("--close", action="append", default=[], help="loop break to short for the power-up")
     parser.add_argument("--remove", action="append", default=[], help="element to leave out of the power-up")
     parser.add_argument("--supply", default="vdd", help="DC supply source to ramp")
-    parser.add_argument("--stop", type=float, default=3e-3, help="length of the power-up in seconds")
+    # 1 ms is about five times the longest power-on settling of the nominal corners (row startup).
+    # The outputs' difference still wanders with Rf's leakage there, as it does at 3 ms, and Newton
+    # from the nodesets of 1 ms converged at tt and fast_hot in every small-signal bench (design notes,
+    # CPU time of the sign-off).
+    parser.add_argument("--stop", type=float, default=1e-3, help="length of the power-up in seconds")
     parser.add_argument("--reltol", type=float, help="relative tolerance of the operating point that the deck solves next")
     parser.add_argument("--ngspice", default="ngspice")
     args = parser.parse_args(argv)

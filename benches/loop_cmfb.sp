@@ -25,6 +25,9 @@ vtest test 0 dc 0 ac 1
 * moves it by more than 1e-3 from one iteration to the next.
 shell python3 $ROOT/benches/live_op.py run.sp --reltol 1e-2 --close lbreakp --close lbreakn --remove cinjectp --remove cinjectn
 source live.sp
+* Newton from the nodesets alone, as live.sp's options ask: no transient operating point either,
+* which ngspice would try next, for over a minute, wherever Newton fails
+optran 1 0 0 0 0 0
 op
 
 * Refuse an operating point that the servo does not hold

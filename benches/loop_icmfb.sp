@@ -24,6 +24,9 @@ vtest test 0 dc 0 ac 1
 * at reltol 1e-2, because only Rf's femtoamperes hold the outputs' difference at DC.
 shell python3 $ROOT/benches/live_op.py run.sp --reltol 1e-2 --close lbreak --remove cinject
 source live.sp
+* Newton from the nodesets alone, as live.sp's options ask: no transient operating point either,
+* which ngspice would try next, for over a minute, wherever Newton fails
+optran 1 0 0 0 0 0
 op
 
 * Refuse an operating point that the servo does not hold

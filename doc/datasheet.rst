@@ -1076,7 +1076,7 @@ Calibration
 
 .. image:: calibration.png
 
-The upper trace is outn - outp during a calibration at +20 % imbalance at the typical corner, in which the Cf reset returns the outputs to their reset level in every frame. The lower trace is the step of each frame, which the search drives towards zero. done rises at the dashed line, and 1 g is applied 660 us after en. The plot is drawn by scripts/plot_calibration.py from the calib.txt of that calibration in the run named under Characteristics.
+The upper trace is outn - outp during a calibration at +20 % imbalance at the typical corner, in which the Cf reset returns the outputs to their reset level in every frame. The lower trace is the step of each frame, which the search drives towards zero. done rises at the dashed line, 473.75 us after en, and 1 g is applied 117.5 us after done, once two frames have given the residual. The plot is drawn by scripts/plot_calibration.py from the calib.txt of that calibration in the run named under Characteristics.
 
 Residual against imbalance
 --------------------------

@@ -34,21 +34,41 @@ class BlocksError(Exception):
     pass
 
 
-def schedule():
-    """Frames in order: (kind, code, acceleration in g, rise time, length)."""
-    frames = [("droop", 0, GAIN_G, FIRST_RISE, FRAME)]
-    plan = [("gain", 0, GAIN_G), ("zero", 0, 0.0)]
-    for code in range(1, CODES):
-        plan.append(("coarse", code, -code * COARSE_STEP_AF / SENSITIVITY_AF_PER_G))
-    plan.append(("half", 0, -0.5 * FINE_STEP_AF / SENSITIVITY_AF_PER_G))
-    for code in range(1, CODES):
-        plan.append(("fine", code, -code * FINE_STEP_AF / SENSITIVITY_AF_PER_G))
-    plan.append(("gain", 0, GAIN_G))
-    rise = FIRST_RISE + FRAME
+def against(kind, code):
+    """Acceleration in g set against a code's nominal trim, so that the output stays within its swing."""
+    if kind == "coarse":
+        return -code * COARSE_STEP_AF / SENSITIVITY_AF_PER_G
+    if kind == "fine":
+        return -code * FINE_STEP_AF / SENSITIVITY_AF_PER_G
+    if kind == "half":
+        return -0.5 * FINE_STEP_AF / SENSITIVITY_AF_PER_G
+    return 0.0
+
+
+def timed(plan):
+    """Frames of a plan of (kind, code, acceleration), one a period from the first rise."""
+    frames = []
+    rise = FIRST_RISE
     for kind, code, acceleration in plan:
         frames.append((kind, code, acceleration, rise, FRAME))
         rise += FRAME
     return frames
+
+
+def schedule():
+    """Frames of the model's block run in order: (kind, code, acceleration in g, rise time, length)."""
+    plan = [("droop", 0, GAIN_G), ("gain", 0, GAIN_G), ("zero", 0, 0.0)]
+    plan += [("coarse", code, against("coarse", code)) for code in range(1, CODES)]
+    plan.append(("half", 0, against("half", 0)))
+    plan += [("fine", code, against("fine", code)) for code in range(1, CODES)]
+    plan.append(("gain", 0, GAIN_G))
+    return timed(plan)
+
+
+def fine_step_schedule():
+    """Frames of the short fine-step run: a gain frame on each side of fine code 31 and the half step."""
+    return timed([("gain", 0, GAIN_G), ("fine", CODES - 1, against("fine", CODES - 1)),
+                  ("half", 0, against("half", 0)), ("gain", 0, GAIN_G)])
 
 
 def stop_time(frames):
@@ -84,6 +104,12 @@ def sources(frames):
     # A buffer woken from code 0 settles slowly, so each range holds the code of its first frame
     # from the start, while its plates are disabled.
     coarse, fine, half = 1, 0, 1
+    for kind, code, accel, rise, length in frames:
+        if kind == "fine":
+            fine, half = code, 0
+            break
+        if kind == "half":
+            break
     for kind, code, accel, rise, length in frames:
         change = rise + CODE_CHANGE
         mod += [(rise, 1), (rise + length / 2, 0)]
@@ -149,26 +175,9 @@ def measure(table, frames, vref):
     figures["output_cm"] = (step_measure.value_at(times, outp, rise + BEFORE)
                             + step_measure.value_at(times, outn, rise + BEFORE)) / 2
 
-    # Each code against the gain frames at the same sample time
-    steps = []
-    for kind, code, accel, rise, length in frames[1:]:
-        steps.append((kind, code, accel, at(rise + SAMPLE) - at(rise + BEFORE)))
-    gain_steps = [(step, accel) for kind, code, accel, step in steps if kind == "gain"]
-    if not gain_steps:
-        raise BlocksError("no gain frame after the first")
-    frame_gain = sum(step / (accel * SENSITIVITY_AF_PER_G) for step, accel in gain_steps) / len(gain_steps)
-    if frame_gain <= 0:
-        raise BlocksError("the gain frames' step is not positive")
     figures["coarse_trim_af_0"] = 0.0
     figures["fine_trim_af_0"] = 0.0
-    for kind, code, accel, step in steps:
-        trim = step / frame_gain - accel * SENSITIVITY_AF_PER_G
-        if kind in ("coarse", "fine"):
-            figures[f"{kind}_trim_af_{code}"] = trim
-        elif kind == "half":
-            figures["half_trim_af"] = trim
-        elif kind == "zero":
-            figures["input_offset_af"] = trim
+    figures.update(code_trims(at, frames[1:]))
     if "input_offset_af" not in figures:
         raise BlocksError("no frame with every plate at vss")
     for name in ("coarse", "fine"):
@@ -184,6 +193,42 @@ def measure(table, frames, vref):
         worst = max(worst, abs(figures[f"fine_trim_af_{code}"] - ideal))
     figures["fine_inl_af"] = worst
     return figures
+
+
+def code_trims(at, frames):
+    """Trim of each code frame from its step over that of the gain frames at the same sample time,
+    plus the acceleration set against it; at gives outn - outp at a time."""
+    steps = []
+    for kind, code, accel, rise, length in frames:
+        steps.append((kind, code, accel, at(rise + SAMPLE) - at(rise + BEFORE)))
+    gain_steps = [(step, accel) for kind, code, accel, step in steps if kind == "gain"]
+    if not gain_steps:
+        raise BlocksError("no gain frame among the code frames")
+    frame_gain = sum(step / (accel * SENSITIVITY_AF_PER_G) for step, accel in gain_steps) / len(gain_steps)
+    if frame_gain <= 0:
+        raise BlocksError("the gain frames' step is not positive")
+    trims = {}
+    for kind, code, accel, step in steps:
+        trim = step / frame_gain - accel * SENSITIVITY_AF_PER_G
+        if kind in ("coarse", "fine"):
+            trims[f"{kind}_trim_af_{code}"] = trim
+        elif kind == "half":
+            trims["half_trim_af"] = trim
+        elif kind == "zero":
+            trims["input_offset_af"] = trim
+    return trims
+
+
+def measure_fine_step(table, frames):
+    """Fine step of the short run: the trim of fine code 31 over 31, and the half step's trim."""
+    times = step_measure.column(table, "time")
+    difference = [n - p for n, p in zip(step_measure.column(table, "v(outn)"), step_measure.column(table, "v(outp)"))]
+    trims = code_trims(lambda when: step_measure.value_at(times, difference, when), frames)
+    last = f"fine_trim_af_{CODES - 1}"
+    for name in (last, "half_trim_af"):
+        if name not in trims:
+            raise BlocksError(f"the short run has no frame for {name}")
+    return {last: trims[last], "half_trim_af": trims["half_trim_af"], "fine_step_af": trims[last] / (CODES - 1)}
 
 
 def main(argv=None):

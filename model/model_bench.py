@@ -158,15 +158,32 @@ def strobe_step_mv(span_mv):
     return 2 * span_mv * OFFSET_STROBE_PERIOD / OFFSET_RAMP_TIME
 
 
-def extract(folder):
-    """Figures of the block runs, then the parameter file."""
+def block_run(folder, frames):
+    """The channel through a schedule of frames (benches/model_blocks.sp); its table of outputs."""
     with open(os.path.join(folder, "model_codes.spice"), "w") as handle:
-        handle.write("\n".join(blocks.sources(blocks.schedule())) + "\n")
+        handle.write("\n".join(blocks.sources(frames)) + "\n")
     deck = compose("benches/model_blocks.sp", folder, "model_blocks", {"vexc": VREF})
     ngspice(deck, folder, "model_blocks", "model_blocks.txt")
     try:
-        figures = blocks.measure(step_measure.read_table(os.path.join(folder, "model_blocks.txt")),
-                                 blocks.schedule(), VREF)
+        return step_measure.read_table(os.path.join(folder, "model_blocks.txt"))
+    except step_measure.MeasureError as error:
+        raise BenchError(f"block run: {error}")
+
+
+def fine_step(folder):
+    """Fine step from the short block run: fine code 31 and the half step between two gain frames."""
+    frames = blocks.fine_step_schedule()
+    try:
+        return blocks.measure_fine_step(block_run(folder, frames), frames)
+    except (blocks.BlocksError, step_measure.MeasureError) as error:
+        raise BenchError(f"block run: {error}")
+
+
+def extract(folder):
+    """Figures of the block runs, then the parameter file."""
+    frames = blocks.schedule()
+    try:
+        figures = blocks.measure(block_run(folder, frames), frames, VREF)
     except (blocks.BlocksError, step_measure.MeasureError) as error:
         raise BenchError(f"block run: {error}")
 
@@ -268,19 +285,24 @@ def agreement(model, transistors):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("action", choices=["blocks", "full"])
+    parser.add_argument("action", choices=["full", "fine_step"],
+                        help="full: block runs, parameter file, model and transistor calibrations; "
+                        "fine_step: the short block run of fine code 31 and the half step")
     args = parser.parse_args(argv)
     started = time.time()
     try:
         folder = environment("SIGNOFF_DIR")
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(SPICEINIT.format(kit=os.path.join(environment("PDK_ROOT"), "ihp-sg13g2")))
-        figures, params, params_path = extract(folder)
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        for name, value in params:
-            print(f"param_{name} = {value:.6e}")
-        if args.action == "full":
+        if args.action == "fine_step":
+            for name, value in fine_step(folder).items():
+                print(f"{name} = {value:.6g}")
+        else:
+            figures, params, params_path = extract(folder)
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+            for name, value in params:
+                print(f"param_{name} = {value:.6e}")
             model = model_residuals(folder, params_path)
             transistors = transistor_residuals(folder)
             error, worst = agreement(model, transistors)

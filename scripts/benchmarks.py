@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Benchmarks block of the README from `time -p` outputs."""
+"""Benchmarks block of the README from `time -p` outputs and the times in ngspice logs."""
 
 import argparse
 import pathlib
@@ -10,13 +10,32 @@ BEGIN = "<!-- benchmarks: written by scripts/benchmarks.py from time -p outputs 
 END = "<!-- end of benchmarks -->"
 
 
+# An ngspice log: the wall time of `rusage totalcputime` and the line of benches/cpu_time.py
+ELAPSED = re.compile(r"Total elapsed time \(seconds\) = (\d+(?:\.\d+)?)")
+CPU = re.compile(r"CPU time of this ngspice run: (\d+(?:\.\d+)?) s user, (\d+(?:\.\d+)?) s system")
+
+
 def times(path):
-    """The last real, user and sys seconds that a `time -p` output holds."""
-    found = {}
+    """The last real, user and sys seconds that a `time -p` output holds, or those of an ngspice log:
+    its elapsed time and the CPU time that benches/cpu_time.py printed."""
+    found, ngspice = {}, {}
     for line in pathlib.Path(path).read_text().splitlines():
         match = re.fullmatch(r"(real|user|sys) (\d+(?:\.\d+)?)", line.strip())
         if match:
             found[match.group(1)] = float(match.group(2))
+        match = ELAPSED.fullmatch(line.strip())
+        if match:
+            ngspice["real"] = float(match.group(1))
+        match = CPU.fullmatch(line.strip())
+        if match:
+            ngspice["user"], ngspice["sys"] = float(match.group(1)), float(match.group(2))
+    if found and ngspice:
+        raise SystemExit(f"{path} holds both time -p lines and an ngspice run's times")
+    if ngspice:
+        missing = {"real", "user", "sys"} - ngspice.keys()
+        if missing:
+            raise SystemExit(f"{path}: no {', '.join(sorted(missing))} time of the ngspice run")
+        return ngspice
     missing = {"real", "user", "sys"} - found.keys()
     if missing:
         raise SystemExit(f"{path}: no {', '.join(sorted(missing))} line from time -p")
@@ -30,7 +49,7 @@ def minutes(seconds):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--entry", nargs=3, action="append", required=True, metavar=("WHAT", "RUN", "TIMES"),
-                        help="a benchmark, the run that made it and its time -p output, in table order")
+                        help="a benchmark, the run that made it and its time -p output or ngspice log, in table order")
     parser.add_argument("--niced", action="append", default=[], metavar="WHAT",
                         help="an entry that ran at low priority, whose wall time is left out")
     parser.add_argument("--readme", default="README.md")

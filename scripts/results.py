@@ -193,7 +193,7 @@ def listing(configs, values_path, command, log_path=None):
 
 def origin(row, netlists):
     """Where a row's figures come from, in the words of the documents' From column."""
-    if row.get("figure", "").startswith("model."):
+    if row.get("figure", "").startswith("model.residual"):
         return "model against transistors"
     words = {"configured": "command bench"}
     return ", ".join(sorted(words.get(netlist, netlist) for netlist in netlists))

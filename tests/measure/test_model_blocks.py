@@ -35,9 +35,9 @@ def trim_of(kind, code):
     return 0.0
 
 
-def synthetic(swap=False, sign=1.0):
-    """Outputs of an ideal channel through the block schedule: known gain, droop and trim per code."""
-    frames = blocks.schedule()
+def synthetic(swap=False, sign=1.0, frames=None, fine_scale=1.0):
+    """Outputs of an ideal channel through a block schedule: known gain, droop and trim per code."""
+    frames = frames or blocks.schedule()
     rows = []
     stop = blocks.stop_time(frames)
     index = 0
@@ -46,7 +46,8 @@ def synthetic(swap=False, sign=1.0):
         difference = 0.0
         for kind, code, accel, rise, length in frames:
             if rise <= t < rise + length / 2:
-                net = sign * trim_of(kind, code) + blocks.SENSITIVITY_AF_PER_G * accel
+                trim = trim_of(kind, code) * (fine_scale if kind in ("fine", "half") else 1.0)
+                net = sign * trim + blocks.SENSITIVITY_AF_PER_G * accel
                 difference = GAIN * net * math.exp(-RATE * (t - rise))
         outp, outn = CM - difference / 2, CM + difference / 2
         if swap:
@@ -107,6 +108,58 @@ class BlocksTest(unittest.TestCase):
         print("missing table must fail")
         with self.assertRaises(step_measure.MeasureError):
             step_measure.read_table("/nonexistent/model_blocks.txt")
+
+
+class FineStepTest(unittest.TestCase):
+    def measure(self, rows, frames, **options):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "model_blocks.txt")
+            write_table(rows, path, **options)
+            return blocks.measure_fine_step(step_measure.read_table(path), frames)
+
+    def test_schedule(self):
+        print("short schedule: 25 g, fine code 31, half step, 25 g, about 0.2 ms")
+        frames = blocks.fine_step_schedule()
+        self.assertEqual([(kind, code) for kind, code, *_ in frames], [("gain", 0), ("fine", 31), ("half", 0), ("gain", 0)])
+        self.assertAlmostEqual(blocks.stop_time(frames), 201.25e-6, delta=1e-12)
+
+    def test_sources_hold_fine_31_from_the_first_frame(self):
+        print("the fine range takes code 31 at the first frame's code change, its plates enabled a frame later")
+        lines = "\n".join(blocks.sources(blocks.fine_step_schedule()))
+        first_change = blocks.FIRST_RISE + blocks.CODE_CHANGE
+        fine4 = lines[lines.index("vfine4 "):lines.index("rfine4 ")]
+        self.assertIn(f"{first_change:.9g} 0 {first_change + blocks.EDGE:.9g} {{vdd}}", fine4)
+        enable = lines[lines.index("vsel_fp "):lines.index("rsel_fp ")]
+        second_change = first_change + blocks.FRAME
+        self.assertIn(f"{second_change:.9g} 0 {second_change + blocks.EDGE:.9g} {{vdd}}", enable)
+        self.assertNotIn(f"{first_change:.9g} 0", enable)
+
+    def test_known_fine_step(self):
+        print("fine step of an ideal channel through the short schedule")
+        frames = blocks.fine_step_schedule()
+        figures = self.measure(synthetic(frames=frames), frames)
+        self.assertAlmostEqual(figures["fine_trim_af_31"], 31 * FINE, delta=1.0)
+        self.assertAlmostEqual(figures["half_trim_af"], HALF, delta=0.5)
+        self.assertAlmostEqual(figures["fine_step_af"], FINE, delta=0.05)
+
+    def test_doubled_fine_unit_doubles_the_step(self):
+        print("a fine unit of twice the size reads twice the fine step, over the 80 aF limit")
+        frames = blocks.fine_step_schedule()
+        figures = self.measure(synthetic(frames=frames, fine_scale=2.0), frames)
+        self.assertAlmostEqual(figures["fine_step_af"], 2 * FINE, delta=0.1)
+        self.assertGreater(figures["fine_step_af"], 80)
+
+    def test_swapped_outputs_fail(self):
+        print("outputs swapped in the short run: the gain frames' step is negative and must fail")
+        frames = blocks.fine_step_schedule()
+        with self.assertRaises(blocks.BlocksError):
+            self.measure(synthetic(swap=True, frames=frames), frames)
+
+    def test_schedule_without_fine_31_fails(self):
+        print("a schedule without fine code 31 must fail")
+        frames = blocks.timed([("gain", 0, blocks.GAIN_G), ("half", 0, 0.0), ("gain", 0, blocks.GAIN_G)])
+        with self.assertRaises(blocks.BlocksError):
+            self.measure(synthetic(frames=frames), frames)
 
 
 class ParamsTest(unittest.TestCase):

@@ -84,7 +84,7 @@ Figures of the .ci/run on a fresh clone of commit 73bac5c with an empty HOME on 
 
 ## Benchmarks
 
-CI aims at 30 minutes on 8 cores. Most of its time goes to the 53 whole-channel calibrations (44 of the calibration rows and 9 in the model bench), each about 0.9 ms of the channel with the controller in d_cosim, to the model's block runs of about 2.7 ms of the channel at each corner, three times over (in the model bench, in its short bench model_blocks and under the model fault), and to the 11 hold runs of 50 ms.
+CI must fit in 200 CPU minutes, so that it lands within its 120 minutes on a machine of 2 cores, and aims at 30 minutes on 8 cores. Most of its CPU time goes to the 53 whole-channel calibrations (44 for the calibration rows and 9 in the model bench), each 770 us of the channel with the controller in d_cosim, to the model's block run of 2.7 ms of the channel once at each corner, and to the 11 hold runs of 50 ms. `make test` runs the two configurations side by side on every core, the channel's first, because it runs longest. The design notes (CPU time of the sign-off) give what each change saved. The table is written by `scripts/benchmarks.py` from the `time -p` output of the .ci/run and from the wall and CPU time that one calibration of that run printed in its log (benches/cpu_time.py).
 
 <!-- benchmarks: written by scripts/benchmarks.py from time -p outputs -->
 | what | run | wall time | CPU time |
@@ -102,7 +102,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, the OpenROAD flow scripts under `F
 | command | what it does |
 |---|---|
 | `make calib` | builds the netlists, the layout and the controller library, then runs a whole-channel calibration at the typical corner at imbalances -0.2, 0 and +0.2 |
-| `make test` | what CI runs: RTL and measurement tests, the pending list, then `signoff run` on every configuration in signoff/ |
+| `make test` | what CI runs: RTL and measurement tests, the pending list, then `signoff run` on every configuration in signoff/, side by side, each line behind its configuration's name, the verdicts last and each whole output in build/NAME.signoff.log |
 | `make sim BENCH=gain CORNER=slow_cold` | one bench at one corner while designing |
 | `make crossings JOBS=4` | the shortest bench of each block at the crossings of the ranges, outside CI, recorded in doc/crossings.rst |
 | `make recalibration JOBS=4` | a calibration with en raised 5 ms after the reset opens, at every corner, outside CI, recorded in doc/crossings.rst |
@@ -113,7 +113,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, the OpenROAD flow scripts under `F
 | `make sweep VALUES=build/signoff/wenlock/spec/values.csv` | the real-number model over 10,000 imbalances, noise seeds and comparator offsets at tt, plotted in doc/residual_sweep.png with the transistor points and the offset sigma of that sign-off run |
 | `make plots RUN=build/signoff/wenlock` | redraws the datasheet's calibration, noise and loop-gain plots from a sign-off run |
 
-`.ci/run` installs what it needs, checks the chip tools and the kit, and calls `make test`.
+`.ci/run` installs what it needs, checks the chip tools and the kit, and calls `make test` under `time -p`.
 
 ## Channel ports
 

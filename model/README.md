@@ -37,7 +37,7 @@ The model reads its parameters at time 0 from the file named by `+params=PATH` a
 
 | name | unit | taken from |
 |---|---|---|
-| feedback_cap | F | vref over the gain of the long frame in benches/model_blocks.sp |
+| feedback_cap | F | vref over the gain of the first 25 g frame of the block run (benches/model_blocks.sp) |
 | droop_rate | 1/s | decay of that step from 9 µs to 19.5 µs after the edge |
 | output_cm | V | output common mode with the Cf reset just opened |
 | input_offset | F | step of a frame with no acceleration and every plate at vss, over the gain |
@@ -66,15 +66,19 @@ Code 0 of each range is zero by construction, because a plate whose code is zero
 
 ## Benches and rows
 
-`signoff sim signoff/wenlock.toml model_blocks --corner tt --samples 0` runs the block runs alone and prints the figures and every parameter (as param_NAME). `signoff sim signoff/wenlock.toml model --corner tt --samples 0` adds the model's calibration with `rtl/trim_ctrl.sv` in Icarus at imbalances −0.2, 0 and +0.2, and one transistor calibration at each (the deck of benches/calib.sp, measured by benches/step_measure.py). The model runs without noise there, because the transistor transient is noiseless.
+`signoff sim signoff/wenlock.toml model --corner tt --samples 0` (`python3 model/model_bench.py full`) runs the block run once, prints its figures and every parameter (as param_NAME), then calibrates the model with `rtl/trim_ctrl.sv` in Icarus at imbalances −0.2, 0 and +0.2, and runs one transistor calibration at each (the deck of benches/calib.sp, measured by benches/step_measure.py). The model runs without noise there, because the transistor transient is noiseless.
+
+`signoff sim signoff/wenlock.toml fine_step --corner tt --samples 0` (`python3 model/model_bench.py fine_step`) runs the same deck through four frames alone, about 0.2 ms of the channel: a 25 g frame, fine code 31, the half step and a second 25 g frame, and prints the fine step from them. The fine range takes code 31 at the first frame, a frame before its plates are enabled. It reads the fine step of the whole block run to within 0.04 aF (design notes, CPU time of the sign-off). The planted fault fine_unit_doubled aims at its row, fine_step, because the whole block run takes minutes of CPU at each corner.
 
 | figure | meaning | row |
 |---|---|---|
 | model.residual_error_af | largest absolute difference of the residuals over the three imbalances | model_agreement, at most 100 aF |
 | model.residual_af | the model's residual of largest magnitude, signed | |
-| model_blocks.fine_step_af | fine code 31 over 31 | model_fine_step, at most 80 aF |
-| model_blocks.fine_span_coarse_steps | fine code 31 with the half step, over one coarse step | model_fine_span, at least 1.53 |
-| model_blocks.coarse_trim_af_31 | trim of coarse code 31 | model_coarse_range, at least 31000 aF |
+| model.fine_step_af | fine code 31 over 31 | model_fine_step, at most 80 aF |
+| model.fine_span_coarse_steps | fine code 31 with the half step, over one coarse step | model_fine_span, at least 1.53 |
+| model.fine_inl_af | largest departure of a fine code's trim from the line through codes 0 and 31 | model_fine_inl, at most 18 aF |
+| model.coarse_trim_af_31 | trim of coarse code 31 | model_coarse_range, at least 31000 aF |
+| fine_step.fine_step_af | fine code 31 over 31, from the short run | fine_step, at most 80 aF |
 
 ## Limits of the model
 
