@@ -187,18 +187,22 @@ sweep:
 	echo "sweep: $(SWEEP_CASES) cases in $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
-# Sign-off, every check of every configuration, the configurations side by side on every core, the
-# channel's first because it runs longest. Each line is printed as it comes, behind its configuration's
-# name, and each configuration's whole output is kept in build/NAME.signoff.log; the verdicts come last.
+# Sign-off, every check of every configuration, the configurations side by side. The channel's runs
+# longest, so it starts first and takes every core; each other configuration takes one more process,
+# because more processes than cores raised the CPU time of each run by about a tenth. Each line is
+# printed as it comes, behind its configuration's name, each configuration's whole output is kept
+# in build/NAME.signoff.log, and the verdicts come last.
 SIGNOFF_ORDER := $(CONFIG) $(filter-out $(CONFIG),$(CONFIGS))
+SIGNOFF_CORES ?= $(shell nproc)
 signoff: all
 	$(call need,signoff)
 	@mkdir -p $(BUILD)
-	@status=0; pids=(); \
+	@status=0; pids=(); cores=$(SIGNOFF_CORES); \
 	for config in $(SIGNOFF_ORDER); do \
 	  name=$$(basename $$config .toml); \
-	  ( set -o pipefail; signoff run $$config 2>&1 | tee $(BUILD)/$$name.signoff.log | sed -u "s/^/$$name: /" ) & \
-	  pids+=($$!); \
+	  ( set -o pipefail; signoff run $$config -j $$cores 2>&1 | tee $(BUILD)/$$name.signoff.log \
+	    | sed -u "s/^/$$name: /" ) & \
+	  pids+=($$!); cores=1; \
 	done; \
 	for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
 	echo "== verdicts"; \

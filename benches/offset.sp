@@ -29,7 +29,9 @@ rstrobe strobe_source strobe 100
 xcmp vdd vss inp inn strobe cmp_en ib out comparator
 
 .option method=gear reltol=1e-4
-.tran 20n {ramp_time}
+* Steps of up to 100 ns between the strobe edges: at 250 ns one seed stopped with a time step too
+* small (design notes, CPU time of the sign-off)
+.tran 20n {ramp_time} 0 100n
 
 .control
 * Stop at the first high decision, which is all that the offset needs. On the extracted

@@ -122,12 +122,21 @@ def measure(table, enable_time=None, settle=PERIOD):
         figures["done_periods"] = (done_rises[0] - enable_time) / PERIOD
         start = done_rises[0]
 
-    # Group frames by the acceleration they saw, once settled after each change
+    # Group frames by the acceleration they saw, once settled after each change. In a calibration the
+    # acceleration changes in a low phase of mod, where the rotor sits at 0 V and moves no charge, so
+    # the first frame after the change is wholly at the new acceleration and needs no settling; a
+    # change in a high phase would split a frame, and is an error.
     changes = [t for t, a, b in zip(times[1:], acceleration, acceleration[1:]) if abs(b - a) > 1e-3]
+    mod = column(table, "v(mod)")
     levels = {}
     edges = [start] + sorted(set(round(t, 9) for t in changes if t > start)) + [times[-1]]
     for begin, end in zip(edges, edges[1:]):
-        steps = frame_steps(times, difference, rises, begin + settle, end)
+        wait = settle
+        if enable_time is not None and begin != start:
+            if value_at(times, mod, begin) > half_supply:
+                raise MeasureError(f"the acceleration changed at {begin * 1e6:.2f} us, in a high phase of mod")
+            wait = 0.0
+        steps = frame_steps(times, difference, rises, begin + wait, end)
         if steps:
             level = round(value_at(times, acceleration, (begin + end) / 2), 3)
             levels.setdefault(level, []).extend(steps)

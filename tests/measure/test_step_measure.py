@@ -11,10 +11,11 @@ import step_measure  # noqa: E402
 GAIN = 26e-6
 ENABLE = 10e-6
 DONE = 500e-6
-ACCEL_AT = 620e-6
+# In a low phase of mod, as in the calibration deck
+ACCEL_AT = 630e-6
 
 
-def synthetic(residual_af=80.0, drift_v_per_s=200.0, swap=False, done=True, accel=(0.0, 1.0)):
+def synthetic(residual_af=80.0, drift_v_per_s=200.0, swap=False, done=True, accel=(0.0, 1.0), accel_at=ACCEL_AT):
     """Outputs of an ideal channel: a square wave of the residual step on a drifting baseline."""
     rows = []
     steps = 3200
@@ -22,7 +23,7 @@ def synthetic(residual_af=80.0, drift_v_per_s=200.0, swap=False, done=True, acce
         t = index * 0.25e-6
         phase = (t - 1.25e-6) % 40e-6
         high = 0 <= phase < 20e-6 and t >= 1.25e-6
-        a = accel[0] if t < ACCEL_AT else accel[1]
+        a = accel[0] if t < accel_at else accel[1]
         step = GAIN * (residual_af + 200.0 * a)
         difference = drift_v_per_s * t + (step / 2 if high else -step / 2)
         outp, outn = 0.4 - difference / 2, 0.4 + difference / 2
@@ -71,6 +72,18 @@ class StepMeasureTest(unittest.TestCase):
         print("swapped outputs")
         figures = self.run_on(synthetic(80.0, swap=True))
         self.assertAlmostEqual(figures["gain_uv_af"], -26.0, delta=0.05)
+
+    def test_first_frame_after_the_step_counts(self):
+        print("the frame that follows a step in a low phase is at the new acceleration at once")
+        rows = [row for row in synthetic(80.0) if row["time"] <= 672e-6]
+        figures = self.run_on(rows)
+        self.assertAlmostEqual(figures["gain_uv_af"], 26.0, delta=0.05)
+        self.assertAlmostEqual(figures["residual_af"], 80.0, delta=0.5)
+
+    def test_step_in_a_high_phase_fails(self):
+        print("an acceleration step in a high phase of mod splits a frame and must fail")
+        with self.assertRaises(step_measure.MeasureError):
+            self.run_on(synthetic(80.0, accel_at=650e-6))
 
     def test_gain_from_both_signs_of_acceleration(self):
         print("gain from -1 g and +1 g")

@@ -84,7 +84,7 @@ Figures of the .ci/run on a fresh clone of commit 73bac5c with an empty HOME on 
 
 ## Benchmarks
 
-CI must fit in 200 CPU minutes, so that it lands within its 120 minutes on a machine of 2 cores, and aims at 30 minutes on 8 cores. Most of its CPU time goes to the 53 whole-channel calibrations (44 for the calibration rows and 9 in the model bench), each 770 us of the channel with the controller in d_cosim, to the model's block run of 2.7 ms of the channel once at each corner, and to the 11 hold runs of 50 ms. `make test` runs the two configurations side by side on every core, the channel's first, because it runs longest. The design notes (CPU time of the sign-off) give what each change saved. The table is written by `scripts/benchmarks.py` from the `time -p` output of the .ci/run and from the wall and CPU time that one calibration of that run printed in its log (benches/cpu_time.py).
+CI must fit in 200 CPU minutes, so that it lands within its 120 minutes on a machine of 2 cores, and aims at 30 minutes on 8 cores. Most of its CPU time goes to the 53 whole-channel calibrations (44 for the calibration rows and 9 in the model bench), each 731 us of the channel with the controller in d_cosim, to the model's block run of 2.7 ms of the channel once at each corner, and to the 11 hold runs of 50 ms. `make test` runs the two configurations side by side on every core, the channel's first, because it runs longest. The design notes (CPU time of the sign-off) give what each change saved. The table is written by `scripts/benchmarks.py` from the `time -p` output of the .ci/run and from the wall and CPU time that one calibration of that run printed in its log (benches/cpu_time.py).
 
 <!-- benchmarks: written by scripts/benchmarks.py from time -p outputs -->
 | what | run | wall time | CPU time |
