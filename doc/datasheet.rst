@@ -157,9 +157,9 @@ Characteristics
 
 Each row below gives, at each corner, its least, typical and greatest figure over the runs at that corner (imbalances, codes and mismatch seeds). The typical figure is the median of the runs without mismatch, or the row's statistic. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, wcs passives) and fast_hot (ff, 1.32 V, 70 °C, bcs passives). In the channel's rows the comparator is its extracted layout and every other block its schematic with estimated wire loads, which the From column calls schematic. Command bench marks the project's scripted benches (the model's block runs, the logic testbench and the flow), model against transistors the model's agreement row, and layout the comparator's own configuration. The noise figures are estimates from .noise, because transient runs are noiseless. A row without a figure gives the reason instead.
 
-.. results: written by scripts/results.py from the spec/values.csv of the .ci/run on a fresh clone of commit 73bac5c with an empty HOME on 2026-12-21, 87 min 4 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator
+.. results: written by scripts/results.py from the spec/values.csv of the .ci/run on a fresh clone of commit caf458f with an empty HOME on 2026-12-21, 33 min 11 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator
 
-Figures of the .ci/run on a fresh clone of commit 73bac5c with an empty HOME on 2026-12-21, 87 min 4 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator.
+Figures of the .ci/run on a fresh clone of commit caf458f with an empty HOME on 2026-12-21, 33 min 11 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator.
 
 .. list-table::
    :header-rows: 1
@@ -174,9 +174,9 @@ Figures of the .ci/run on a fresh clone of commit 73bac5c with an empty HOME on 
      - From
    * - residual offset after calibration, referred to the sensor (wenlock: trim_tt)
      - tt
-     - -35.45
-     - -34.17 (3 runs)
-     - 32.60
+     - -35.78
+     - -32.95 (3 runs)
+     - 31.58
      - aF
      - -150 to 150 aF
      - schematic
@@ -190,25 +190,25 @@ Figures of the .ci/run on a fresh clone of commit 73bac5c with an empty HOME on 
      - schematic
    * - residual offset after calibration, referred to the sensor (wenlock: trim)
      - tt
-     - -35.45
-     - -34.17 (3 runs)
-     - 32.60
+     - -35.78
+     - -32.95 (3 runs)
+     - 31.58
      - aF
      - -150 to 150 aF
      - schematic
    * - 
      - slow_cold
-     - -42.28
-     - -39.61 (3 runs)
-     - 42.44
+     - -41.98
+     - -39.55 (3 runs)
+     - 42.09
      - aF
      - -150 to 150 aF
      - schematic
    * - 
      - fast_hot
-     - -31.09
-     - -11.99 (3 runs)
-     - 11.75
+     - -30.82
+     - -12.33 (3 runs)
+     - 11.86
      - aF
      - -150 to 150 aF
      - schematic
@@ -238,16 +238,16 @@ Figures of the .ci/run on a fresh clone of commit 73bac5c with an empty HOME on 
      - schematic
    * - worst residual offset over fixed mismatch seeds, with the extracted comparator (wenlock: trim_mismatch)
      - tt
-     - -398.1
-     - -36.01 (24 runs)
-     - 185.7
+     - -378.7
+     - -35.64 (24 runs)
+     - 186.6
      - aF
      - -500 to 500 aF
      - schematic
    * - input offset sigma of the extracted comparator (wenlock: comparator_offset)
      - tt
      - 
-     - sigma 1.945
+     - sigma 1.938
      - 
      - mV
      - ≤ 3 mV
@@ -358,7 +358,7 @@ Figures of the .ci/run on a fresh clone of commit 73bac5c with an empty HOME on 
      - schematic
    * - supply current after calibration (wenlock: supply_current)
      - tt
-     - 12.95
+     - 12.96
      - 14.88 (3 runs)
      - 14.88
      - uA
@@ -366,25 +366,25 @@ Figures of the .ci/run on a fresh clone of commit 73bac5c with an empty HOME on 
      - schematic
    * - residual offset of the real-number model against the transistors (wenlock: model_agreement)
      - tt
-     - 43.05
-     - 43.05
-     - 43.05
+     - 41.83
+     - 41.83
+     - 41.83
      - aF
      - ≤ 100 aF
      - model against transistors
    * - 
      - slow_cold
-     - 67.55
-     - 67.55
-     - 67.55
+     - 67.20
+     - 67.20
+     - 67.20
      - aF
      - ≤ 100 aF
      - model against transistors
    * - 
      - fast_hot
-     - 7.463
-     - 7.463
-     - 7.463
+     - 7.566
+     - 7.566
+     - 7.566
      - aF
      - ≤ 100 aF
      - model against transistors
@@ -534,33 +534,33 @@ Figures of the .ci/run on a fresh clone of commit 73bac5c with an empty HOME on 
      - no figure
    * - residual at small imbalances and just above a coarse threshold (wenlock: trim_small)
      - tt
-     - -25.35
-     - -21.82 (3 runs)
-     - 25.21
+     - -25.16
+     - -19.98 (3 runs)
+     - 25.31
      - aF
      - -150 to 150 aF
      - schematic
    * - 
      - slow_cold
-     - -39.11
-     - -15.97 (3 runs)
-     - 39.27
+     - -39.15
+     - -16.06 (3 runs)
+     - 39.12
      - aF
      - -150 to 150 aF
      - schematic
    * - 
      - fast_hot
-     - -59.41
-     - -49.70 (3 runs)
-     - -16.21
+     - -59.47
+     - -49.77 (3 runs)
+     - -16.36
      - aF
      - -150 to 150 aF
      - schematic
    * - residual with the power-on reset released in the high excitation phase (wenlock: trim_reset_high)
      - fast_hot
-     - -11.81
-     - -0.0658 (2 runs)
-     - 11.68
+     - -11.92
+     - 0.0413 (2 runs)
+     - 12.00
      - aF
      - -150 to 150 aF
      - schematic
@@ -932,6 +932,30 @@ Figures of the .ci/run on a fresh clone of commit 73bac5c with an empty HOME on 
      - aF
      - ≤ 80 aF
      - schematic
+   * - fine trim step from the plate charge of fine code 31 through the charge amplifier, in a short run of the channel with a gain frame on each side of fine code 31 and the half step; half of it must stay within the 40 aF of fine quantization in the residual budget (wenlock: fine_step)
+     - tt
+     - 72.30
+     - 72.30
+     - 72.30
+     - aF
+     - ≤ 80 aF
+     - schematic
+   * - 
+     - slow_cold
+     - 78.90
+     - 78.90
+     - 78.90
+     - aF
+     - ≤ 80 aF
+     - schematic
+   * - 
+     - fast_hot
+     - 65.51
+     - 65.51
+     - 65.51
+     - aF
+     - ≤ 80 aF
+     - schematic
    * - fine code 31 with its half step over one coarse step; the coarse search leaves the target up to 1.53 steps above its result (wenlock: model_fine_span)
      - tt
      - 1.968
@@ -1063,7 +1087,7 @@ Figures of the .ci/run on a fresh clone of commit 73bac5c with an empty HOME on 
    * - input offset sigma of the extracted comparator (comparator: comparator_offset_extracted)
      - tt
      - 
-     - sigma 1.945
+     - sigma 1.938
      - 
      - mV
      - ≤ 3 mV
