@@ -84,7 +84,7 @@ def main(argv=None):
     parser.add_argument("-o", "--output", required=True, help="parameter file to write")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", default="1")
-    parser.add_argument("--source", default="the block runs of `signoff sim signoff/wenlock.toml model_blocks`",
+    parser.add_argument("--source", default="the block runs of `signoff sim signoff/wenlock.toml model`",
                         help="where the figures came from, for the file's first lines")
     args = parser.parse_args(argv)
     try:
