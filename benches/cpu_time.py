@@ -38,7 +38,7 @@ def ngspice_times(start, read, name="ngspice", hops=16):
     for _ in range(hops):
         if pid <= 1:
             break
-        pid_read, command, parent, user, system = stat_fields(read(pid))
+        _, command, parent, user, system = stat_fields(read(pid))
         if command == name:
             return user, system
         pid = parent

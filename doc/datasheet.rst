@@ -1128,7 +1128,7 @@ Real-number model
 
 model/wenlock_channel.sv is an event-driven SystemVerilog model of the channel with the same ports in the same order, for chip simulations. Analog ports are reals (volts, amperes, and the sensor's two capacitances in farads on sp and sn), and logic ports stay logic. You give it a parameter file with ``+params=PATH`` and a noise seed with ``+seed=N``, or ``+noiseless``. The model stops with a fatal error when the file or any parameter that the run needs is missing.
 
-The model bench writes the parameter file of a corner from block runs of the transistors at that corner: the charge amplifier's gain and droop, each trim code's plate charge, the sampler's gain and offset, the comparator's offset at the sampler's common mode, and the decision noise from the noise bench where that bench has an operating point. tests/cases/model_tt.params is the file of tt. The row model_agreement compares the model's residual with three transistor calibrations at each corner, and model/README.md gives the equations and every parameter.
+The model bench writes the parameter file of a corner from block runs of the transistors at that corner: the charge amplifier's gain and droop, each trim code's plate charge, the sampler's gain and offset, and the comparator's offset at the sampler's common mode. That file serves noiseless runs; `model/write_params.py --noise` adds the decision noise from the noise bench's log of the same corner, where that bench has an operating point. tests/cases/model_tt.params is the file of tt, with the decision noise of tt. The row model_agreement compares the model's residual with three transistor calibrations at each corner, and model/README.md gives the equations and every parameter.
 
 Controller
 ----------

@@ -101,15 +101,12 @@ def sources(frames):
     bits = {f"{range_name}{bit}": [] for range_name in ("coarse", "fine") for bit in range(5)}
     select = {"sel_cp": [], "sel_fp": [], "half": []}
 
-    # A buffer woken from code 0 settles slowly, so each range holds the code of its first frame
-    # from the start, while its plates are disabled.
+    # A buffer woken from code 0 settles slowly, so each range takes the code of its first frame at
+    # the first code change and holds it, plates disabled, until its own frames come.
     coarse, fine, half = 1, 0, 1
-    for kind, code, accel, rise, length in frames:
-        if kind == "fine":
-            fine, half = code, 0
-            break
-        if kind == "half":
-            break
+    first = next((frame for frame in frames if frame[0] in ("fine", "half")), None)
+    if first and first[0] == "fine":
+        fine, half = first[1], 0
     for kind, code, accel, rise, length in frames:
         change = rise + CODE_CHANGE
         mod += [(rise, 1), (rise + length / 2, 0)]

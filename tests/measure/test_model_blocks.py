@@ -193,6 +193,33 @@ class ParamsTest(unittest.TestCase):
         params = self.params(self.figures_text(extra="decision_noise_af = 34.9\n"))
         self.assertAlmostEqual(params["decision_noise"], 34.9e-18, delta=1e-22)
 
+    def test_noise_log_adds_decision_noise(self):
+        print("--noise takes decision_noise_af from the noise bench's log; without it the file has none")
+        with tempfile.TemporaryDirectory() as folder:
+            figures, noise, output = (os.path.join(folder, name) for name in ("figures.log", "noise.log", "out"))
+            with open(figures, "w") as handle:
+                handle.write(self.figures_text())
+            with open(noise, "w") as handle:
+                handle.write("gain_uv_af = 25.3\ndecision_noise_af = 34.9\n")
+            self.assertEqual(write_params.main([figures, "--noise", noise, "-o", output]), 0)
+            with open(output) as handle:
+                text = handle.read()
+            self.assertIn("decision_noise 3.490000e-17", text)
+            self.assertIn(f"Decision noise from {noise}", text)
+            self.assertEqual(write_params.main([figures, "-o", output]), 0)
+            with open(output) as handle:
+                self.assertNotIn("decision_noise", handle.read())
+
+    def test_noise_log_without_decision_noise_fails(self):
+        print("a noise log without decision_noise_af must fail, not leave the noise out")
+        with tempfile.TemporaryDirectory() as folder:
+            figures, noise, output = (os.path.join(folder, name) for name in ("figures.log", "noise.log", "out"))
+            with open(figures, "w") as handle:
+                handle.write(self.figures_text())
+            with open(noise, "w") as handle:
+                handle.write("sum_error_mv = 36\n")
+            self.assertEqual(write_params.main([figures, "--noise", noise, "-o", output]), 1)
+
     def test_missing_figure_fails(self):
         print("a missing figure must fail")
         with self.assertRaises(write_params.ParamsError):

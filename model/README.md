@@ -47,7 +47,7 @@ The model reads its parameters at time 0 from the file named by `+params=PATH` a
 | cds_gain | | cds_gain of benches/cds.sp, run without its input drift |
 | sampler_offset | V | cds_offset_mv of the same run |
 | comparator_offset | V | offset_mv of benches/offset.sp at the run's seed, with its input common mode at the vcmc of the sampler run |
-| decision_noise | F | decision_noise_af of the noise bench at the same corner, left out where that bench has no operating point; a noiseless run (`+noiseless`) needs none |
+| decision_noise | F | decision_noise_af of the noise bench at the same corner, added by `write_params.py --noise LOG` from that bench's log; the model bench's own file has none, because its runs are noiseless, and a noiseless run (`+noiseless`) needs none |
 
 Code 0 of each range is zero by construction, because a plate whose code is zero stays at vss. The ramp of benches/offset.sp moves 0.125 mV between strobes, about 5 aF at the sensor, so an offset below 0.8 mV is taken again on a ramp of ±1 mV, and half a strobe's step is taken off the ramp's value at the first high decision.
 
