@@ -18,7 +18,7 @@ Wenlock-trim is a self-calibrating readout channel for a capacitive MEMS acceler
 The project's sign-off is the `signoff` command, installed on the machine and not part of this repository. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI prints. In the channel's configuration every bench simulates the comparator's extracted layout and the other blocks' schematics with estimated wire loads, which the From column calls schematic. Command bench marks the project's own scripted benches (the model's block runs, the logic testbench and the flow), model against transistors the model's agreement row, and layout the comparator's own configuration. Transient runs are noiseless, so the noise figures are estimates from `.noise`. The table is written by `scripts/results.py` from the run's spec/values.csv.
 
 <!-- results: written by scripts/results.py from the run's spec/values.csv -->
-Figures of the .ci/run on a fresh clone of commit caf458f with an empty HOME on 2026-12-21, 33 min 11 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator.
+Figures of the .ci/run on a fresh clone of commit 827be9a with an empty HOME on 2026-12-22, 32 min 36 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator.
 
 | Row | Limit | Result | From | Status |
 |---|---|---|---|---|
@@ -90,9 +90,9 @@ CI must fit in 200 CPU minutes, so that it lands within its 120 minutes on a mac
 <!-- benchmarks: written by scripts/benchmarks.py from time -p outputs -->
 | what | run | wall time | CPU time |
 |---|---|---|---|
-| .ci/run on 8 cores | the .ci/run of commit caf458f above | 33 min 11 s | 245 min 49 s |
-| one calibration on one core | calib at tt, imbalance +0.2, in the .ci/run of commit caf458f above, beside that run's other jobs on 8 cores | 3 min 22 s | 2 min 58 s |
-| model sweep of 10,000 cases on one core | make sweep of commit caf458f, with the values of the .ci/run above | 0 min 26 s | 0 min 27 s |
+| .ci/run on 8 cores | the .ci/run of commit 827be9a above | 32 min 36 s | 243 min 19 s |
+| one calibration on one core | calib at tt, imbalance +0.2, in the .ci/run of commit 827be9a above, beside that run's other jobs on 8 cores | 3 min 7 s | 2 min 46 s |
+| model sweep of 10,000 cases on one core | make sweep of commit 827be9a, with the values of the .ci/run above | 0 min 25 s | 0 min 26 s |
 <!-- end of benchmarks -->
 
 ## Using it
