@@ -38,7 +38,9 @@ xchannel vdd vss vref ibias excb mod rst_n sp sn outp outn cmp
 .include netlist/wenlock_channel.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.option method=gear reltol=1e-4 abstol=1e-14
+* The same integration and tolerances as the calibration deck, for the reasons in the design
+* notes (CPU time of the sign-off)
+.option method=trap reltol=1e-4 abstol=1e-14 trtol=20
 
 * The operating point of the channel does not converge, so the supplies ramp from zero.
 .tran 0.5u {stop_at} uic
