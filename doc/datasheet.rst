@@ -157,9 +157,9 @@ Characteristics
 
 Each row below gives, at each corner, its least, typical and greatest figure over the runs at that corner (imbalances, codes and mismatch seeds). The typical figure is the median of the runs without mismatch, or the row's statistic. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, wcs passives) and fast_hot (ff, 1.32 V, 70 °C, bcs passives). In the channel's rows the comparator is its extracted layout and every other block its schematic with estimated wire loads, which the From column calls schematic. Command bench marks the project's scripted benches (the model's block runs, the logic testbench and the flow), model against transistors the model's agreement row, and layout the comparator's own configuration. The noise figures are estimates from .noise, because transient runs are noiseless. A row without a figure gives the reason instead.
 
-.. results: written by scripts/results.py from the spec/values.csv of the .ci/run on a fresh clone of commit 827be9a with an empty HOME on 2026-12-22, 32 min 36 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator
+.. results: written by scripts/results.py from the spec/values.csv of the .ci/run on a fresh clone of commit 3abd44f with an empty HOME on 2026-12-22, 25 min 49 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator
 
-Figures of the .ci/run on a fresh clone of commit 827be9a with an empty HOME on 2026-12-22, 32 min 36 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator.
+Figures of the .ci/run on a fresh clone of commit 3abd44f with an empty HOME on 2026-12-22, 25 min 49 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator.
 
 .. list-table::
    :header-rows: 1
@@ -174,9 +174,9 @@ Figures of the .ci/run on a fresh clone of commit 827be9a with an empty HOME on 
      - From
    * - residual offset after calibration, referred to the sensor (wenlock: trim_tt)
      - tt
-     - -35.78
-     - -32.95 (3 runs)
-     - 31.58
+     - -35.76
+     - -33.02 (3 runs)
+     - 31.69
      - aF
      - -150 to 150 aF
      - schematic
@@ -190,25 +190,25 @@ Figures of the .ci/run on a fresh clone of commit 827be9a with an empty HOME on 
      - schematic
    * - residual offset after calibration, referred to the sensor (wenlock: trim)
      - tt
-     - -35.78
-     - -32.95 (3 runs)
-     - 31.58
+     - -35.76
+     - -33.02 (3 runs)
+     - 31.69
      - aF
      - -150 to 150 aF
      - schematic
    * - 
      - slow_cold
-     - -41.98
-     - -39.55 (3 runs)
-     - 42.09
+     - -42.24
+     - 40.04 (3 runs)
+     - 42.28
      - aF
      - -150 to 150 aF
      - schematic
    * - 
      - fast_hot
-     - -30.82
-     - -12.33 (3 runs)
-     - 11.86
+     - -30.69
+     - -11.95 (3 runs)
+     - 12.05
      - aF
      - -150 to 150 aF
      - schematic
@@ -238,9 +238,9 @@ Figures of the .ci/run on a fresh clone of commit 827be9a with an empty HOME on 
      - schematic
    * - worst residual offset over fixed mismatch seeds, with the extracted comparator (wenlock: trim_mismatch)
      - tt
-     - -378.7
-     - -35.64 (24 runs)
-     - 186.6
+     - -379.7
+     - -35.66 (24 runs)
+     - 185.5
      - aF
      - -500 to 500 aF
      - schematic
@@ -366,25 +366,25 @@ Figures of the .ci/run on a fresh clone of commit 827be9a with an empty HOME on 
      - schematic
    * - residual offset of the real-number model against the transistors (wenlock: model_agreement)
      - tt
-     - 41.83
-     - 41.83
-     - 41.83
+     - 40.20
+     - 40.20
+     - 40.20
      - aF
      - ≤ 100 aF
      - model against transistors
    * - 
      - slow_cold
-     - 67.20
-     - 67.20
-     - 67.20
+     - 78.90
+     - 78.90
+     - 78.90
      - aF
      - ≤ 100 aF
      - model against transistors
    * - 
      - fast_hot
-     - 7.566
-     - 7.566
-     - 7.566
+     - 6.822
+     - 6.822
+     - 6.822
      - aF
      - ≤ 100 aF
      - model against transistors
@@ -534,33 +534,33 @@ Figures of the .ci/run on a fresh clone of commit 827be9a with an empty HOME on 
      - no figure
    * - residual at small imbalances and just above a coarse threshold (wenlock: trim_small)
      - tt
-     - -25.16
-     - -19.98 (3 runs)
-     - 25.31
+     - -25.14
+     - -20.13 (3 runs)
+     - 25.14
      - aF
      - -150 to 150 aF
      - schematic
    * - 
      - slow_cold
-     - -39.15
-     - -16.06 (3 runs)
-     - 39.12
+     - -39.39
+     - -16.07 (3 runs)
+     - 39.58
      - aF
      - -150 to 150 aF
      - schematic
    * - 
      - fast_hot
-     - -59.47
-     - -49.77 (3 runs)
-     - -16.36
+     - -59.33
+     - -49.58 (3 runs)
+     - -16.47
      - aF
      - -150 to 150 aF
      - schematic
    * - residual with the power-on reset released in the high excitation phase (wenlock: trim_reset_high)
      - fast_hot
-     - -11.92
-     - 0.0413 (2 runs)
-     - 12.00
+     - -12.00
+     - 0.0796 (2 runs)
+     - 12.16
      - aF
      - -150 to 150 aF
      - schematic
@@ -910,33 +910,33 @@ Figures of the .ci/run on a fresh clone of commit 827be9a with an empty HOME on 
      - schematic
    * - fine trim step from the plate charge of fine code 31 through the charge amplifier; half of it must stay within the 40 aF of fine quantization in the residual budget (wenlock: model_fine_step)
      - tt
-     - 72.27
-     - 72.27
-     - 72.27
+     - 72.25
+     - 72.25
+     - 72.25
      - aF
      - ≤ 80 aF
      - schematic
    * - 
      - slow_cold
-     - 78.89
-     - 78.89
-     - 78.89
+     - 78.90
+     - 78.90
+     - 78.90
      - aF
      - ≤ 80 aF
      - schematic
    * - 
      - fast_hot
-     - 65.54
-     - 65.54
-     - 65.54
+     - 65.51
+     - 65.51
+     - 65.51
      - aF
      - ≤ 80 aF
      - schematic
    * - fine trim step from the plate charge of fine code 31 through the charge amplifier, in a short run of the channel with a gain frame on each side of fine code 31 and the half step; half of it must stay within the 40 aF of fine quantization in the residual budget (wenlock: fine_step)
      - tt
-     - 72.30
-     - 72.30
-     - 72.30
+     - 72.28
+     - 72.28
+     - 72.28
      - aF
      - ≤ 80 aF
      - schematic
@@ -950,17 +950,17 @@ Figures of the .ci/run on a fresh clone of commit 827be9a with an empty HOME on 
      - schematic
    * - 
      - fast_hot
-     - 65.51
-     - 65.51
-     - 65.51
+     - 65.49
+     - 65.49
+     - 65.49
      - aF
      - ≤ 80 aF
      - schematic
    * - fine code 31 with its half step over one coarse step; the coarse search leaves the target up to 1.53 steps above its result (wenlock: model_fine_span)
      - tt
-     - 1.968
-     - 1.968
-     - 1.968
+     - 1.967
+     - 1.967
+     - 1.967
      - coarse steps
      - ≥ 1.53 coarse steps
      - schematic
@@ -974,33 +974,33 @@ Figures of the .ci/run on a fresh clone of commit 827be9a with an empty HOME on 
      - schematic
    * - 
      - fast_hot
-     - 1.971
-     - 1.971
-     - 1.971
+     - 1.970
+     - 1.970
+     - 1.970
      - coarse steps
      - ≥ 1.53 coarse steps
      - schematic
    * - largest departure of a fine code's trim from the line through codes 0 and 31; a quarter of a fine step is the residual budget's fine nonlinearity (wenlock: model_fine_inl)
      - tt
-     - 1.829
-     - 1.829
-     - 1.829
+     - 1.807
+     - 1.807
+     - 1.807
      - aF
      - ≤ 18 aF
      - schematic
    * - 
      - slow_cold
-     - 4.324
-     - 4.324
-     - 4.324
+     - 4.674
+     - 4.674
+     - 4.674
      - aF
      - ≤ 18 aF
      - schematic
    * - 
      - fast_hot
-     - 2.546
-     - 2.546
-     - 2.546
+     - 2.059
+     - 2.059
+     - 2.059
      - aF
      - ≤ 18 aF
      - schematic
@@ -1014,9 +1014,9 @@ Figures of the .ci/run on a fresh clone of commit 827be9a with an empty HOME on 
      - schematic
    * - 
      - slow_cold
-     - 39135
-     - 39135
-     - 39135
+     - 39134
+     - 39134
+     - 39134
      - aF
      - ≥ 31000 aF
      - schematic

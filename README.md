@@ -18,15 +18,15 @@ Wenlock-trim is a self-calibrating readout channel for a capacitive MEMS acceler
 The project's sign-off is the `signoff` command, installed on the machine and not part of this repository. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI prints. In the channel's configuration every bench simulates the comparator's extracted layout and the other blocks' schematics with estimated wire loads, which the From column calls schematic. Command bench marks the project's own scripted benches (the model's block runs, the logic testbench and the flow), model against transistors the model's agreement row, and layout the comparator's own configuration. Transient runs are noiseless, so the noise figures are estimates from `.noise`. The table is written by `scripts/results.py` from the run's spec/values.csv.
 
 <!-- results: written by scripts/results.py from the run's spec/values.csv -->
-Figures of the .ci/run on a fresh clone of commit 827be9a with an empty HOME on 2026-12-22, 32 min 36 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator.
+Figures of the .ci/run on a fresh clone of commit 3abd44f with an empty HOME on 2026-12-22, 25 min 49 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator.
 
 | Row | Limit | Result | From | Status |
 |---|---|---|---|---|
-| wenlock: trim_tt, residual offset after calibration, referred to the sensor | -150 to 150 aF | -35.78 to 31.58 (3 runs), worst -35.78 at tt imbalance=0 | schematic | met |
+| wenlock: trim_tt, residual offset after calibration, referred to the sensor | -150 to 150 aF | -35.76 to 31.69 (3 runs), worst -35.76 at tt imbalance=0 | schematic | met |
 | wenlock: trim_time_tt, modulation periods from enable to done | ≤ 16 periods | 11.84 (3 runs), worst 11.84 at tt imbalance=-0.2 | schematic | met |
-| wenlock: trim, residual offset after calibration, referred to the sensor | -150 to 150 aF | -41.98 to 42.09 (9 runs), worst 42.09 at slow_cold imbalance=0.2 | schematic | met |
+| wenlock: trim, residual offset after calibration, referred to the sensor | -150 to 150 aF | -42.24 to 42.28 (9 runs), worst 42.28 at slow_cold imbalance=0.2 | schematic | met |
 | wenlock: trim_time, modulation periods from enable to done | ≤ 16 periods | 11.84 (9 runs), worst 11.84 at tt imbalance=-0.2 | schematic | met |
-| wenlock: trim_mismatch, worst residual offset over fixed mismatch seeds, with the extracted comparator | -500 to 500 aF | -378.7 to 186.6 (24 runs), worst -378.7 at tt imbalance=-0.2 sample 5 | schematic | met |
+| wenlock: trim_mismatch, worst residual offset over fixed mismatch seeds, with the extracted comparator | -500 to 500 aF | -379.7 to 185.5 (24 runs), worst -379.7 at tt imbalance=-0.2 sample 5 | schematic | met |
 | wenlock: comparator_offset, input offset sigma of the extracted comparator | ≤ 3 mV | 1.938 (tt, sigma of 30 samples) | command bench | met |
 | wenlock: cv_gain, C/V gain after trim | 20 to 32 uV/aF | 23.57 to 28.36 (3 runs), worst 23.57 at slow_cold | schematic | met |
 | wenlock: cv_phase_margin, charge-amplifier loop, loaded by the comparator and trim network | ≥ 60 degrees | 2 of 3 runs gave no value: at fast_hot, no line 'pm_deg = number' was printed (only: sum_error_mv, out_dm_mv, dc_gain_db, unity_hz, phase_unity) |  | not measured, pending |
@@ -34,9 +34,9 @@ Figures of the .ci/run on a fresh clone of commit 827be9a with an empty HOME on 
 | wenlock: buffer_phase_margin, DAC buffer in unity gain, driving its trim plates | ≥ 45 degrees | 74.53 to 105.1 (3 runs), worst 74.53 at fast_hot | schematic | met |
 | wenlock: startup, power-on settling of the summing nodes and output common mode, from a supply ramp with rst_n low for 20 us | ≤ 100 us | 13.28 to 212.4 (3 runs), worst 212.4 at fast_hot | schematic | missed, pending |
 | wenlock: noise, input-referred noise at 25 kHz, estimated from .noise | ≤ 0.06 aF/rtHz | 0.0695 (1 runs), worst 0.0695 at tt | schematic | missed, pending |
-| wenlock: power, power after calibration | ≤ 45 uW | 14.07 to 15.03 (3 runs), worst 15.03 at tt imbalance=-0.2 | schematic | met |
-| wenlock: supply_current, supply current after calibration | ≤ 15 uA | 12.96 to 14.88 (3 runs), worst 14.88 at tt imbalance=-0.2 | schematic | stretch, met |
-| wenlock: model_agreement, residual offset of the real-number model against the transistors | ≤ 100 aF | 7.566 to 67.20 (3 runs), worst 67.20 at slow_cold | model against transistors | met |
+| wenlock: power, power after calibration | ≤ 45 uW | 14.07 to 15.03 (3 runs), worst 15.03 at tt imbalance=0.2 | schematic | met |
+| wenlock: supply_current, supply current after calibration | ≤ 15 uA | 12.96 to 14.88 (3 runs), worst 14.88 at tt imbalance=0.2 | schematic | stretch, met |
+| wenlock: model_agreement, residual offset of the real-number model against the transistors | ≤ 100 aF | 6.822 to 78.90 (3 runs), worst 78.90 at slow_cold | model against transistors | met |
 | wenlock: logic_bench, self-checking controller bench around the model | ≤ 0 failures | 0 (1 runs), worst 0 at tt | command bench | met |
 | wenlock: logic_reset, controller outputs unknown after reset, in Icarus | ≤ 0 outputs | 0 (1 runs), worst 0 at tt | command bench | met |
 | wenlock: flow_route, routing and DRC violations of the controller's stock OpenROAD flow | ≤ 0 violations | 0 (1 runs), worst 0 at tt | command bench | met |
@@ -47,8 +47,8 @@ Figures of the .ci/run on a fresh clone of commit 827be9a with an empty HOME on 
 | wenlock: cds_baseline, share of a constant differential level on the outputs that reaches the comparator, between two frames with the same drift; 4 % of 100 mV is one fine step | ≤ 0.04 | 0 to 5e-07 (3 runs), worst 5e-07 at fast_hot | schematic | met |
 | wenlock: pseudo_res_tau, feedback time constant Rf Cf after reset, from the relaxation of a charge step | ≥ 1 ms | 1.387 to 48.50 (3 runs), worst 1.387 at fast_hot | schematic | met |
 | wenlock: decision_noise, rms noise of one two-sample decision, estimated from .noise with kT/C of both sampling capacitors, referred to the sensor | ≤ 15 aF | 2 of 3 runs gave no value: at fast_hot, no line 'decision_noise_af = number' was printed (only: sum_error_mv, out_dm_mv) |  | not measured, pending |
-| wenlock: trim_small, residual at small imbalances and just above a coarse threshold | -150 to 150 aF | -59.47 to 39.12 (9 runs), worst -59.47 at fast_hot imbalance=0.0836 | schematic | met |
-| wenlock: trim_reset_high, residual with the power-on reset released in the high excitation phase | -150 to 150 aF | -11.92 to 12.00 (2 runs), worst 12.00 at fast_hot imbalance=0.2 reset_at=31.25u | schematic | met |
+| wenlock: trim_small, residual at small imbalances and just above a coarse threshold | -150 to 150 aF | -59.33 to 39.58 (9 runs), worst -59.33 at fast_hot imbalance=0.0836 | schematic | met |
+| wenlock: trim_reset_high, residual with the power-on reset released in the high excitation phase | -150 to 150 aF | -12.00 to 12.16 (2 runs), worst 12.16 at fast_hot imbalance=0.2 reset_at=31.25u | schematic | met |
 | wenlock: buffer_error, DAC buffer output less its ladder voltage at the lowest codes in use and at full scale, coarse (fine = 0) and fine range with its half step (fine = 1) | -1 to 1 mV | -0.6751 to 0.0187 (18 runs), worst -0.6751 at fast_hot code=31 fine=1 | schematic | met |
 | wenlock: buffer_error_half, fine DAC buffer output less its ladder voltage at the half step alone, 7.8 mV, the lowest level that a fine plate carries | -1 to 1 mV | -0.4681 to 0.0497 (3 runs), worst -0.4681 at fast_hot code=0 fine=1 | schematic | met |
 | wenlock: buffer_floor, DAC buffer output at code 0, both ranges | ≤ 5 mV | -0.4681 to 0.8266 (6 runs), worst 0.8266 at slow_cold code=0 fine=0 | schematic | met |
@@ -68,11 +68,11 @@ Figures of the .ci/run on a fresh clone of commit 827be9a with an empty HOME on 
 | wenlock: startup_targets, power-on settling with the servo's target 10 mV either side of the CMFB's, and with mismatch | ≤ 100 us | 13.41 to 611.3 (16 runs), worst 611.3 at tt target_offset=0.01 sample 1 | schematic | missed, pending |
 | wenlock: startup_sum_cm, summing nodes' common mode 100 us after power-on less its settled level, servo target at vcm and 10 mV either side; the sinks must not pull charge from the summing nodes when the reset opens | -5 to 5 mV | -25.30 to 1.784 (24 runs), worst -25.30 at tt target_offset=0 sample 6 | schematic | missed, pending |
 | wenlock: servo_offset, settled summing-node common mode less the output common mode; 30 mV puts 7.5 mV across each of the four Rf stages, which lowers Rf by under 3 % | -30 to 30 mV | -1.524 to 35.95 (3 runs), worst 35.95 at fast_hot | schematic | missed, pending |
-| wenlock: model_fine_step, fine trim step from the plate charge of fine code 31 through the charge amplifier; half of it must stay within the 40 aF of fine quantization in the residual budget | ≤ 80 aF | 65.54 to 78.89 (3 runs), worst 78.89 at slow_cold | schematic | met |
-| wenlock: fine_step, fine trim step from the plate charge of fine code 31 through the charge amplifier, in a short run of the channel with a gain frame on each side of fine code 31 and the half step; half of it must stay within the 40 aF of fine quantization in the residual budget | ≤ 80 aF | 65.51 to 78.90 (3 runs), worst 78.90 at slow_cold | schematic | met |
-| wenlock: model_fine_span, fine code 31 with its half step over one coarse step; the coarse search leaves the target up to 1.53 steps above its result | ≥ 1.53 coarse steps | 1.968 to 1.971 (3 runs), worst 1.968 at tt | schematic | met |
-| wenlock: model_fine_inl, largest departure of a fine code's trim from the line through codes 0 and 31; a quarter of a fine step is the residual budget's fine nonlinearity | ≤ 18 aF | 1.829 to 4.324 (3 runs), worst 4.324 at slow_cold | schematic | met |
-| wenlock: model_coarse_range, trim of coarse code 31, against the specification's coarse range of 31 fF | ≥ 31000 aF | 32495 to 39135 (3 runs), worst 32495 at fast_hot | schematic | met |
+| wenlock: model_fine_step, fine trim step from the plate charge of fine code 31 through the charge amplifier; half of it must stay within the 40 aF of fine quantization in the residual budget | ≤ 80 aF | 65.51 to 78.90 (3 runs), worst 78.90 at slow_cold | schematic | met |
+| wenlock: fine_step, fine trim step from the plate charge of fine code 31 through the charge amplifier, in a short run of the channel with a gain frame on each side of fine code 31 and the half step; half of it must stay within the 40 aF of fine quantization in the residual budget | ≤ 80 aF | 65.49 to 78.90 (3 runs), worst 78.90 at slow_cold | schematic | met |
+| wenlock: model_fine_span, fine code 31 with its half step over one coarse step; the coarse search leaves the target up to 1.53 steps above its result | ≥ 1.53 coarse steps | 1.967 to 1.970 (3 runs), worst 1.967 at tt | schematic | met |
+| wenlock: model_fine_inl, largest departure of a fine code's trim from the line through codes 0 and 31; a quarter of a fine step is the residual budget's fine nonlinearity | ≤ 18 aF | 1.807 to 4.674 (3 runs), worst 4.674 at slow_cold | schematic | met |
+| wenlock: model_coarse_range, trim of coarse code 31, against the specification's coarse range of 31 fF | ≥ 31000 aF | 32495 to 39134 (3 runs), worst 32495 at fast_hot | schematic | met |
 | wenlock: ctrl_directed, controller's directed test: search, enable at every phase, every event at its own edge, Cf reset only during calibration, enable dropped twice, reset mid-search, mod stopped while arming and running, half-step rules | ≤ 0 failures | 0 (1 runs), worst 0 at tt | command bench | met |
 | wenlock: flow_latches, latches in the controller's synthesised netlist | ≤ 0 latches | 0 (1 runs), worst 0 at tt | command bench | met |
 | wenlock: flow_ports, ports of the controller's synthesised and final netlists that differ from the RTL's in name, direction or width | ≤ 0 ports | 0 (1 runs), worst 0 at tt | command bench | met |
@@ -85,14 +85,14 @@ Figures of the .ci/run on a fresh clone of commit 827be9a with an empty HOME on 
 
 ## Benchmarks
 
-CI must fit in 200 CPU minutes, so that it lands within its 120 minutes on a machine of 2 cores, and aims at 30 minutes on 8 cores. Most of its CPU time goes to the 53 whole-channel calibrations (44 for the calibration rows and 9 in the model bench), each 731 us of the channel with the controller in d_cosim, to the model's block run of 2.7 ms of the channel once at each corner, and to the 11 hold runs of 50 ms. `make test` runs the channel's configuration on every core and the comparator's beside it on one. The .ci/run in the table is still over the 200 CPU minutes, though under 40 minutes on 8 cores; the design notes (CPU time of the sign-off, and CI over its CPU budget) give what each change saved and what is left. The table is written by `scripts/benchmarks.py` from the `time -p` output of the .ci/run and from the wall and CPU time that one calibration of that run printed in its log (benches/cpu_time.py).
+CI must fit in 200 CPU minutes, so that it lands within its 120 minutes on a machine of 2 cores, and aims at 30 minutes on 8 cores. Most of its CPU time goes to the 53 whole-channel calibrations (44 for the calibration rows and 9 in the model bench), each 731 us of the channel with the controller in d_cosim, to the model's block run of 2.7 ms of the channel once at each corner, and to the 11 hold runs of 50 ms. `make test` runs the channel's configuration on every core and the comparator's beside it on one. The .ci/run in the table took 184 CPU minutes and under 26 minutes on 8 cores; the design notes (CPU time of the sign-off) give what each change saved. The table is written by `scripts/benchmarks.py` from the `time -p` output of the .ci/run and from the wall and CPU time that one calibration of that run printed in its log (benches/cpu_time.py).
 
 <!-- benchmarks: written by scripts/benchmarks.py from time -p outputs -->
 | what | run | wall time | CPU time |
 |---|---|---|---|
-| .ci/run on 8 cores | the .ci/run of commit 827be9a above | 32 min 36 s | 243 min 19 s |
-| one calibration on one core | calib at tt, imbalance +0.2, in the .ci/run of commit 827be9a above, beside that run's other jobs on 8 cores | 3 min 7 s | 2 min 46 s |
-| model sweep of 10,000 cases on one core | make sweep of commit 827be9a, with the values of the .ci/run above | 0 min 25 s | 0 min 26 s |
+| .ci/run on 8 cores | the .ci/run of commit 3abd44f above | 25 min 49 s | 184 min 10 s |
+| one calibration on one core | calib at tt, imbalance +0.2, in the .ci/run of commit 3abd44f above, beside that run's other jobs on 8 cores | 2 min 5 s | 1 min 49 s |
+| model sweep of 10,000 cases on one core | make sweep of commit 3abd44f, with the values of the .ci/run above | 0 min 34 s | 0 min 34 s |
 <!-- end of benchmarks -->
 
 ## Using it
