@@ -63,12 +63,10 @@ xcontroller clk rst_n en mod cmp pol coarse4 coarse3 coarse2 coarse1 coarse0
 .include netlist/wenlock_channel.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* The summing nodes carry pA of gate leakage, so abstol sits well below it. reltol stays at 1e-4:
-* at 1e-3, 4 of 13 calibrations ended a fine code away from their runs at 1e-4 (design notes,
-* CPU time of the sign-off). Trapezoidal integration and a truncation error tolerance of 20 (the
-* analog default is 7; the controller is event-driven, so xtrtol sets it) took 38 % less CPU than
-* gear at 7, with the same codes in 43 of 44 calibrations and their residuals within 1.3 aF; the
-* 44th, at slow_cold and imbalance 0, ended one fine code away at +40.0 aF against -39.5 aF.
+* The summing nodes carry pA of gate leakage, so abstol sits well below it. Trapezoidal integration
+* at a truncation error tolerance of 20 (xtrtol, because the controller is event-driven) cuts the
+* time points by a third; reltol stays at 1e-4, because at 1e-3 decisions near a tie moved
+* (design notes, CPU time of the sign-off).
 .option method=trap reltol=1e-4 abstol=1e-14
 .option xtrtol=20
 
