@@ -18,7 +18,7 @@ Wenlock-trim is a self-calibrating readout channel for a capacitive MEMS acceler
 The project's sign-off is the `signoff` command, installed on the machine and not part of this repository. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI prints. In the channel's configuration every bench simulates the comparator's extracted layout and the other blocks' schematics with estimated wire loads, which the From column calls schematic. Command bench marks the project's own scripted benches (the model's block runs, the logic testbench and the flow), model against transistors the model's agreement row, and layout the comparator's own configuration. Transient runs are noiseless, so the noise figures are estimates from `.noise`. The table is written by `scripts/results.py` from the run's spec/values.csv.
 
 <!-- results: written by scripts/results.py from the run's spec/values.csv -->
-Figures of the .ci/run on a fresh clone of commit 3abd44f with an empty HOME on 2026-12-22, 25 min 49 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator.
+Figures of the .ci/run on a fresh clone of commit fe98af5 with an empty HOME on 2026-12-22, 29 min 39 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator.
 
 | Row | Limit | Result | From | Status |
 |---|---|---|---|---|
@@ -85,14 +85,14 @@ Figures of the .ci/run on a fresh clone of commit 3abd44f with an empty HOME on 
 
 ## Benchmarks
 
-CI must fit in 200 CPU minutes, so that it lands within its 120 minutes on a machine of 2 cores, and aims at 30 minutes on 8 cores. Most of its CPU time goes to the 53 whole-channel calibrations (44 for the calibration rows and 9 in the model bench), each 731 us of the channel with the controller in d_cosim, to the model's block run of 2.7 ms of the channel once at each corner, and to the 11 hold runs of 50 ms. `make test` runs the channel's configuration on every core and the comparator's beside it on one. The .ci/run in the table took 184 CPU minutes and under 26 minutes on 8 cores; the design notes (CPU time of the sign-off) give what each change saved. The table is written by `scripts/benchmarks.py` from the `time -p` output of the .ci/run and from the wall and CPU time that one calibration of that run printed in its log (benches/cpu_time.py).
+CI must fit in 200 CPU minutes, so that it lands within its 120 minutes on a machine of 2 cores, and aims at 30 minutes on 8 cores. Most of its CPU time goes to the 53 whole-channel calibrations (44 for the calibration rows and 9 in the model bench), each 731 us of the channel with the controller in d_cosim, to the model's block run of 2.7 ms of the channel once at each corner, and to the 11 hold runs of 50 ms. `make test` runs the channel's configuration on every core and the comparator's beside it on one. The .ci/run in the table took 211 CPU minutes, over the 200, in 29 min 39 s on 8 cores. Three runs of the same sources gave identical figures in 184 to 211 CPU minutes, so the budget is met only on this machine's faster days; the design notes (CI at the edge of its CPU budget, and CPU time of the sign-off) give the runs and what each change saved. The table is written by `scripts/benchmarks.py` from the `time -p` output of the .ci/run and from the wall and CPU time that one calibration of that run printed in its log (benches/cpu_time.py).
 
 <!-- benchmarks: written by scripts/benchmarks.py from time -p outputs -->
 | what | run | wall time | CPU time |
 |---|---|---|---|
-| .ci/run on 8 cores | the .ci/run of commit 3abd44f above | 25 min 49 s | 184 min 10 s |
-| one calibration on one core | calib at tt, imbalance +0.2, in the .ci/run of commit 3abd44f above, beside that run's other jobs on 8 cores | 2 min 5 s | 1 min 49 s |
-| model sweep of 10,000 cases on one core | make sweep of commit 3abd44f, with the values of the .ci/run above | 0 min 34 s | 0 min 34 s |
+| .ci/run on 8 cores | the .ci/run of commit fe98af5 above | 29 min 39 s | 210 min 57 s |
+| one calibration on one core | calib at tt, imbalance +0.2, in the .ci/run of commit fe98af5 above, beside that run's other jobs on 8 cores | 2 min 8 s | 1 min 53 s |
+| model sweep of 10,000 cases on one core | make sweep of commit fe98af5, with the values of the .ci/run above | 0 min 29 s | 0 min 30 s |
 <!-- end of benchmarks -->
 
 ## Using it
