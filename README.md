@@ -85,7 +85,7 @@ Figures of the .ci/run on a fresh clone of commit fe98af5 with an empty HOME on 
 
 ## Benchmarks
 
-CI must fit in 200 CPU minutes, so that it lands within its 120 minutes on a machine of 2 cores, and aims at 30 minutes on 8 cores. Most of its CPU time goes to the 53 whole-channel calibrations (44 for the calibration rows and 9 in the model bench), each 731 us of the channel with the controller in d_cosim, to the model's block run of 2.7 ms of the channel once at each corner, and to the 11 hold runs of 50 ms. `make test` runs the channel's configuration on every core and the comparator's beside it on one. The .ci/run in the table took 211 CPU minutes, over the 200, in 29 min 39 s on 8 cores. Three runs of the same sources gave identical figures in 184 to 211 CPU minutes, so the budget is met only on this machine's faster days; the design notes (CI at the edge of its CPU budget, and CPU time of the sign-off) give the runs and what each change saved. The table is written by `scripts/benchmarks.py` from the `time -p` output of the .ci/run and from the wall and CPU time that one calibration of that run printed in its log (benches/cpu_time.py).
+CI must fit in 200 CPU minutes, so that it lands within its 120 minutes on a machine of 2 cores, and aims at 30 minutes on 8 cores. Most of its CPU time goes to the 53 whole-channel calibrations (44 for the calibration rows and 9 in the model bench), each 731 us of the channel with the controller in d_cosim, to the model's block run of 2.7 ms of the channel once at each corner, and to the 11 hold runs of 50 ms. `make test` runs the channel's configuration on every core and the comparator's beside it on one. The .ci/run in the table took 211 CPU minutes, over the 200, in 29 min 39 s on 8 cores. Three runs of the same sources gave identical figures in 184 to 211 CPU minutes, so the budget was met only in the fastest of them; the design notes (CI at the edge of its CPU budget, and CPU time of the sign-off) give the runs and what each change saved. The table is written by `scripts/benchmarks.py` from the `time -p` output of the .ci/run and from the wall and CPU time that one calibration of that run printed in its log (benches/cpu_time.py).
 
 <!-- benchmarks: written by scripts/benchmarks.py from time -p outputs -->
 | what | run | wall time | CPU time |
