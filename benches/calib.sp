@@ -5,13 +5,13 @@
 .param reset_at=18.75u
 .param enable_at=58.75u
 * en rises 17.5 us into a low phase of mod, after that frame's R12, so the controller arms at the
-* next R12 and takes its eleventh decision eleven periods later: done rises at R13, 473.75 us
-* after en, whatever the imbalance. step_measure.py reads the residual from the frames that start
-* one period after done, two of them here, and the 1 g step comes as the second ends, in a low
-* phase, where the rotor moves no charge, so the next two frames give the gain at once. The run
-* stops 1 us after the second of them.
+* next R12 and takes its eleventh decision eleven periods later: done rises at R12, 473.75 us
+* after en, whatever the imbalance. step_measure.py skips the first two frames after done and
+* reads the residual from the two that follow. The 1 g step comes at the second one's low sample,
+* in a low phase, where the rotor moves no charge, so the next two frames give the gain at once.
+* The run stops 1 us after the second of them.
 .param done_at={enable_at+473.75u}
-.param accel_at={done_at+117.5u}
+.param accel_at={done_at+157.5u}
 .param stop_at={accel_at+81u}
 
 * Supplies ramp up in 10 us; references through their source impedances

@@ -23,8 +23,12 @@ rexcb excb_source excb 1k
 vrst rst_source 0 pwl(0 0 20u 0 20.005u {vdd})
 rrst rst_source rst_n 100
 
+* Cf reset from R12 to R13 of every frame, as the controller keeps it after done
+vamp_rst amp_rst_source 0 pulse(0 {vdd} 52.5u 5n 5n 2.495u 40u)
+ramp_rst amp_rst_source amp_rst 100
+
 * Codes as a finished calibration at zero imbalance leaves them: half step on the sn side,
-* sampler in reset, Cf reset open and comparator off
+* sampler in reset and comparator off
 vlow low 0 0
 vhigh high_source 0 {vdd}
 rhigh high_source high 100
@@ -35,7 +39,7 @@ xsensor rotor sp sn acc wenlock_sensor imbalance=0
 
 xchannel vdd vss vref ibias excb mod rst_n sp sn outp outn cmp
 + low low low low low low low low low low high
-+ low low low high high low low low wenlock_channel
++ low low low high high amp_rst low low wenlock_channel
 
 .include benches/sensor.spice
 .include netlist/wenlock_charge_amp.spice

@@ -9,10 +9,16 @@ vrst rst_source 0 pwl(0 0 20u 0 20.005u {vdd})
 rrst rst_source rst_n 100
 xamp sp sn outp outn outp outn outp outn tail tail vdd vss vbp vcp vcn vbn vcm vcm rst wenlock_charge_amp
 
+* Cf reset from R12 to R13 of every frame after the power-on reset, through the channel's gate,
+* as the controller keeps it after done
+vamp_rst amp_rst_source 0 pulse(0 {vdd} 71.25u 5n 5n 2.495u 40u)
+ramp_rst amp_rst_source amp_rst 100
+xreset_or amp_rst_n amp_rst rst_n vdd vss sg13g2_nor2b_1
+
 * Bias from a 1 uA reference through its source impedance
 iref vdd ibias 1u
 rref vdd ibias 100meg
-xbias vdd vss ibias rst_n vdd vcm vcmc rst ib_cmp ib_bufc ib_buff vbp vcp vcn vbn vcmc bias
+xbias vdd vss ibias amp_rst_n vdd vcm vcmc rst ib_cmp ib_bufc ib_buff vbp vcp vcn vbn vcmc bias
 xload_cmp ib_cmp ib_cmp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 xload_bufc ib_bufc ib_bufc vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=5
 xload_buff ib_buff ib_buff vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=5
@@ -39,9 +45,12 @@ XWoutp outp vss cparasitic C=5f
 XWoutn outn vss cparasitic C=5f
 
 .include netlist/wenlock_charge_amp.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* The excitation edges set the time step; between them the circuit moves slowly.
-.option method=gear reltol=1e-4
+* The excitation and reset edges set the time step; between them the circuit moves slowly.
+* Trapezoidal integration at a truncation error tolerance of 20 halves the run time that the
+* per-frame reset costs with gear, with the drifts within 0.01 mV of gear's at tt.
+.option method=trap reltol=1e-4 trtol=20
 .save v(sp) v(sn) v(outp) v(outn) v(vcm)
 .tran 10u {stop_at} 0 10u uic
 

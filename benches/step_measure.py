@@ -8,10 +8,11 @@ import sys
 
 PERIOD = 40e-6
 SENSITIVITY_AF_PER_G = 200.0
-# Sample points from the rising excitation edge: low before, high, low after
-LOW_BEFORE = -6.25e-6
+# Sample points from the rising excitation edge, the sampler's own: high at R4, low at R11
 HIGH = 11.25e-6
-LOW_AFTER = 28.75e-6
+LOW = 28.75e-6
+# The first two frames after done are skipped before the residual is read
+AFTER_DONE = 2 * PERIOD
 
 
 class MeasureError(Exception):
@@ -77,14 +78,13 @@ def crossings(times, values, level, rising=True):
 
 
 def frame_steps(times, difference, rises, start, stop):
-    """Half of 2 V_hi - V_lo1 - V_lo2 for every frame whose samples lie in [start, stop]."""
+    """V_hi - V_lo of every frame that rises at or after start and takes its low sample by stop."""
     steps = []
     for rise in rises:
-        if rise + LOW_BEFORE >= start and rise + LOW_AFTER <= stop:
-            low_before = value_at(times, difference, rise + LOW_BEFORE)
+        if rise >= start and rise + LOW <= stop:
             high = value_at(times, difference, rise + HIGH)
-            low_after = value_at(times, difference, rise + LOW_AFTER)
-            steps.append((2 * high - low_before - low_after) / 2)
+            low = value_at(times, difference, rise + LOW)
+            steps.append(high - low)
     return steps
 
 
@@ -132,7 +132,9 @@ def measure(table, enable_time=None, settle=PERIOD):
     edges = [start] + sorted(set(round(t, 9) for t in changes if t > start)) + [times[-1]]
     for begin, end in zip(edges, edges[1:]):
         wait = settle
-        if enable_time is not None and begin != start:
+        if enable_time is not None and begin == start:
+            wait = AFTER_DONE
+        elif enable_time is not None:
             if value_at(times, mod, begin) > half_supply:
                 raise MeasureError(f"the acceleration changed at {begin * 1e6:.2f} us, in a high phase of mod")
             wait = 0.0

@@ -118,7 +118,7 @@ Using the channel
 
 Ramp the supply with rst_n low and keep it low for at least 20 us after the supply is up. The reset closes the feedback capacitors' switches, so the summing nodes start at the amplifier's common mode. Start the excitation and mod, and raise en once the amplifier has settled (row startup, 100 us). The controller synchronises en in two flip-flops and starts at the next frame.
 
-A calibration takes a polarity decision and ten comparisons, five coarse and five fine, one a modulation period. done rises within 16 periods of en (row trim_time) and stays high. The comparator is then powered down, the sampler rests in reset, and the trim plates keep moving with mod on the chosen side. The residual offset, referred to the sensor, is within half a fine step (C2/64, about 36 aF) plus the comparator's offset and the decision noise. If mod shows no edge for 32 clock periods during a search, the controller stops, holds the codes of its last whole frame and raises fault. Drop en to clear the codes and fault, and raise it again to recalibrate.
+A calibration takes a polarity decision and ten comparisons, five coarse and five fine, one a modulation period. done rises within 16 periods of en (row trim_time) and stays high. The comparator is then powered down, the sampler rests in reset, and the trim plates keep moving with mod on the chosen side. The residual offset, read at R4 and R11 as the sampler reads it and referred to the sensor, is within half a fine step (C2/64, about 36 aF) plus the comparator's offset and the decision noise. With a large trim outn - outp is not flat within a half period, so a read at other instants sees a larger offset. If mod shows no edge for 32 clock periods during a search, the controller stops, holds the codes of its last whole frame and raises fault. Drop en to clear the codes and fault, and raise it again to recalibrate.
 
 Timing
 ------
@@ -150,7 +150,7 @@ A frame is one modulation period of 16 clocks. Rk is the k-th rising edge of clk
      - 40 us
      - the sensor charge and the trim charge arrive together
 
-amp_rst rises only during a calibration, and never after done.
+amp_rst closes the feedback capacitors' reset from R12 to R13 in every frame from the first R12 after en, and keeps doing so after done, so that the channel stays in the state that the search trimmed.
 
 Characteristics
 ---------------
@@ -1100,7 +1100,7 @@ Calibration
 
 .. image:: calibration.png
 
-The upper trace is outn - outp during a calibration at +20 % imbalance at the typical corner, in which the Cf reset returns the outputs to their reset level in every frame. The lower trace is the step of each frame, which the search drives towards zero. done rises at the dashed line, 473.75 us after en, and 1 g is applied 117.5 us after done, once two frames have given the residual. The plot is drawn by scripts/plot_calibration.py from the calib.txt of that calibration in the run named under Characteristics.
+The upper trace is outn - outp during a calibration at +20 % imbalance at the typical corner, in which the Cf reset returns the outputs to their reset level in every frame. The lower trace is the step of each frame, V_hi - V_lo at R4 and R11, which the search drives towards zero. done rises at the dashed line, 473.75 us after en, and 1 g is applied 157.5 us after done, once the third and fourth frames after done have given the residual. The plot is drawn by scripts/plot_calibration.py from the calib.txt of that calibration in the run named under Characteristics.
 
 Residual against imbalance
 --------------------------

@@ -67,6 +67,11 @@ The findings below come from reviews of the plan made before any circuit existed
      - serious
      - Fixed by the two-sample sampler of R10, which replaced the three-sample one.
      - Row cds_baseline at every corner.
+   * - C4
+     - Found in simulation: with fast transistors at 0 °C and +20 % the search nulled the step with a Cf reset in every frame, which stayed open after done, and the residual reached 261 aF.
+     - serious
+     - The Cf reset runs in every frame after done too.
+     - Rows trim_fast_cold and ctrl_directed.
 
 The fix of C1 changed the sampler of the plan, and the second review below replaced it again.
 
@@ -102,7 +107,7 @@ The first circuit showed three faults that the plan had not foreseen: the input 
    * - R12
      - With a two-sample sampler, a reset released in the high phase leaves the untrimmed step as a baseline that relaxes through Rf for the whole calibration, about 350 aF at Rf·Cf = 1 ms.
      - serious
-     - The Cf reset also closes for one clock in every calibration frame (R12 to R13, plates at vss), never after done.
+     - The Cf reset also closes for one clock in every frame (R12 to R13, plates at vss).
      - Row trim_reset_high (reset released in the high phase at fast_hot), the controller's directed test (row ctrl_directed), and the recalibration at every corner, recorded with the crossings.
    * - R13
      - While a Cf reset is closed, the CMFB and the servo set the same node. An offset of a few mV between their targets winds up exponential sinks, which pull up to 0.4 pC from each summing node when the reset opens.

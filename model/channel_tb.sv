@@ -10,7 +10,7 @@ module channel_tb;
   localparam real RESET_AT   = 18750.0;
   localparam real ENABLE_AT  = 58750.0;
   localparam real DONE_AT    = ENABLE_AT + 473750.0;
-  localparam real ACCEL_AT   = DONE_AT + 117500.0;
+  localparam real ACCEL_AT   = DONE_AT + 157500.0;
   localparam real STOP_AT    = ACCEL_AT + 81000.0;
   localparam real ROW_NS     = 250.0;
   localparam real VDD        = 1.2;

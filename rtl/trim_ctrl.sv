@@ -165,21 +165,29 @@ module trim_ctrl (
                 if (step != LAST_STEP) fine[trial_bit - 3'd1] <= 1'b1;
               end
 
-              // Finish: centre the result with the half step, leave the Cf reset open
-              // and power the comparator down
+              // Finish: centre the result with the half step and power the comparator down
               if (step == LAST_STEP) begin
-                state   <= DONE;
-                half    <= 1'b1;
-                done    <= 1'b1;
-                cmp_en  <= 1'b0;
-                amp_rst <= 1'b0;
+                state  <= DONE;
+                half   <= 1'b1;
+                done   <= 1'b1;
+                cmp_en <= 1'b0;
               end
             end
             default: ;
           endcase
         end
 
-        DONE: if (next_phase == STROBE_OFF) strobe <= 1'b0;
+        // Keep the Cf reset of every frame, so that the channel stays in the state that was trimmed
+        DONE: begin
+          case (next_phase)
+            STROBE_OFF: begin
+              strobe  <= 1'b0;
+              amp_rst <= 1'b0;
+            end
+            DECIDE: if (!mod_q) amp_rst <= 1'b1;
+            default: ;
+          endcase
+        end
 
         FAULT: ;
 

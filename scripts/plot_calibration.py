@@ -28,7 +28,7 @@ def main():
     rises = step_measure.crossings(times, step_measure.column(table, "v(mod)"), 0.6)
     done = step_measure.crossings(times, step_measure.column(table, "v(done)"), 0.6)
 
-    # Step of each frame, half of 2 V_hi - V_lo1 - V_lo2
+    # Step of each frame, V_hi - V_lo at R4 and R11
     frames, steps = [], []
     for rise in rises:
         found = step_measure.frame_steps(times, difference, [rise], times[0], times[-1])

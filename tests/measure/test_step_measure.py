@@ -12,11 +12,17 @@ GAIN = 26e-6
 ENABLE = 10e-6
 DONE = 500e-6
 # In a low phase of mod, as in the calibration deck
-ACCEL_AT = 630e-6
+ACCEL_AT = 632e-6
+# Level of each low phase after the falling edge, and the pedestal that the Cf reset's release
+# leaves before the next rising edge; a reading that took its low sample there would move by
+# about 100 aF
+LOW_LEVEL = 0.002
+PEDESTAL = 0.0045
 
 
-def synthetic(residual_af=80.0, drift_v_per_s=200.0, swap=False, done=True, accel=(0.0, 1.0), accel_at=ACCEL_AT):
-    """Outputs of an ideal channel: a square wave of the residual step on a drifting baseline."""
+def synthetic(residual_af=80.0, swap=False, done=True, accel=(0.0, 1.0), accel_at=ACCEL_AT):
+    """Outputs of an ideal channel with the Cf reset in every frame: the residual step on a low level,
+    the reset from R12 to R13, and a pedestal from R13 to the next rising edge."""
     rows = []
     steps = 3200
     for index in range(steps + 1):
@@ -25,7 +31,14 @@ def synthetic(residual_af=80.0, drift_v_per_s=200.0, swap=False, done=True, acce
         high = 0 <= phase < 20e-6 and t >= 1.25e-6
         a = accel[0] if t < accel_at else accel[1]
         step = GAIN * (residual_af + 200.0 * a)
-        difference = drift_v_per_s * t + (step / 2 if high else -step / 2)
+        if high:
+            difference = LOW_LEVEL + step
+        elif phase < 31.25e-6:
+            difference = LOW_LEVEL
+        elif phase < 33.75e-6:
+            difference = 0.0
+        else:
+            difference = PEDESTAL
         outp, outn = 0.4 - difference / 2, 0.4 + difference / 2
         if swap:
             outp, outn = outn, outp
@@ -57,7 +70,7 @@ class StepMeasureTest(unittest.TestCase):
             return step_measure.measure(step_measure.read_table(path), ENABLE)
 
     def test_known_residual_and_gain(self):
-        print("known residual of 80 aF on a drifting baseline")
+        print("known residual of 80 aF, read at R4 and R11 past the reset's pedestal")
         figures = self.run_on(synthetic(80.0))
         self.assertAlmostEqual(figures["gain_uv_af"], 26.0, delta=0.05)
         self.assertAlmostEqual(figures["residual_af"], 80.0, delta=0.5)
@@ -72,6 +85,18 @@ class StepMeasureTest(unittest.TestCase):
         print("swapped outputs")
         figures = self.run_on(synthetic(80.0, swap=True))
         self.assertAlmostEqual(figures["gain_uv_af"], -26.0, delta=0.05)
+
+    def test_first_two_frames_after_done_are_skipped(self):
+        print("a residual that still moves in the first two frames after done is not read")
+        rows = synthetic(80.0)
+        for row in rows:
+            if DONE <= row["time"] < DONE + 80e-6 and row["v(mod)"] > 0.6:
+                shift = GAIN * 500.0 / 2
+                row["v(outp)"] -= shift
+                row["v(outn)"] += shift
+        figures = self.run_on(rows)
+        self.assertAlmostEqual(figures["residual_af"], 80.0, delta=0.5)
+        self.assertEqual(figures["residual_frames"], 1)
 
     def test_first_frame_after_the_step_counts(self):
         print("the frame that follows a step in a low phase is at the new acceleration at once")

@@ -178,7 +178,7 @@ module trim_ctrl_tb;
 
     // Level rules at every edge
     if (rst_n) begin
-      if (amp_rst && done) edge_error("Cf reset closed with done high");
+      if (done_was && done && index == 12 && !mod_at_edge && !amp_rst) edge_error("Cf reset missed a frame after done");
       if (amp_rst && !enabled) edge_error("Cf reset closed without enable");
       if (done && (strobe && index != 12 || !cds_rst)) edge_error("sampler not in reset after done");
       amp_rst_clocks = amp_rst ? amp_rst_clocks + 1 : 0;
@@ -282,7 +282,7 @@ module trim_ctrl_tb;
                     imbalance, residual, pol, coarse, fine, half));
     check({name, " at rest after done"}, !cmp_en && cds_rst && !amp_rst && !strobe,
           $sformatf("cmp_en %0b cds_rst %0b amp_rst %0b strobe %0b", cmp_en, cds_rst, amp_rst, strobe));
-    check({name, " sequence"}, sequence_errors == 0 && strobe_count == 11 && reset_count == 11,
+    check({name, " sequence"}, sequence_errors == 0 && strobe_count == 11 && reset_count == 12,
           $sformatf("%0d rule errors, %0d strobes, %0d Cf resets", sequence_errors, strobe_count, reset_count));
     check({name, " frames"}, first_strobe_at - first_reset_at == 15 * CLOCK_NS
           && done_at - first_reset_at == 11 * FRAME * CLOCK_NS,
@@ -294,13 +294,17 @@ module trim_ctrl_tb;
     $display("  %s: %0.2f periods, pol %0b coarse %0d fine %0d, residual %0.3f fine steps",
              name, periods, pol, coarse, fine, residual);
 
-    // Hold done for two frames: nothing may move
+    // Hold done for two frames: only the Cf reset moves, once a frame
     begin
       logic [21:0] held;
+      int resets_at_done;
       held = {codes_now(), controls_now(), sel_cp, sel_cn, sel_fp, sel_fn};
+      resets_at_done = reset_count;
       wait_clocks(2 * FRAME);
       check({name, " held after done"}, {codes_now(), controls_now(), sel_cp, sel_cn, sel_fp, sel_fn} == held
             && edge_errors == 0, "outputs moved after done");
+      check({name, " Cf reset after done"}, reset_count - resets_at_done == 2,
+            $sformatf("%0d Cf resets in two frames after done", reset_count - resets_at_done));
     end
   endtask
 

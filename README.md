@@ -130,7 +130,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, the OpenROAD flow scripts under `F
 | cmp | out | comparator decision, 1 when C+ > C- |
 | coarse[4:0], fine[4:0], half, sel_cp, sel_cn, sel_fp, sel_fn, cds_rst, amp_rst, strobe, cmp_en | in | from the controller |
 
-The gain G is the change of V_hi - V_lo of outn - outp per aF of C+ - C-, positive when C+ > C-.
+The gain G is the change of V_hi - V_lo of outn - outp per aF of C+ - C-, positive when C+ > C-. V_hi is outn - outp at R4 and V_lo is outn - outp at R11 of the same frame, the instants at which the sampler takes its two samples, and the residual offset is V_hi - V_lo over G with no acceleration.
 
 ## Controller
 
@@ -143,7 +143,7 @@ The gain G is the change of V_hi - V_lo of outn - outp per aF of C+ - C-, positi
 | R12 | cmp is registered and the codes change while the plates sit at vss; cds_rst and amp_rst rise |
 | R13 | strobe and amp_rst fall: the Cf reset opens for the next frame |
 
-After en rises the controller waits for the next R12, where the first Cf reset of the calibration closes. Decision 1 sets the polarity with every plate at vss. Decisions 2 to 6 set coarse bits 4 to 0 with the fine DAC at code 8 plus its half step. Decisions 7 to 11 set fine bits 4 to 0 with the half step off, and the half step comes back with done, which centres the residual within half a fine step. A plate whose code is zero stays at vss, except the fine plate while the half step is on. done rises within 16 periods of en (row trim_time), and amp_rst never rises after done. en low returns the controller to idle with the codes cleared, and mod quiet for 32 clocks stops the search with fault high.
+After en rises the controller waits for the next R12, where the first Cf reset of the calibration closes. Decision 1 sets the polarity with every plate at vss. Decisions 2 to 6 set coarse bits 4 to 0 with the fine DAC at code 8 plus its half step. Decisions 7 to 11 set fine bits 4 to 0 with the half step off, and the half step comes back with done, which centres the residual within half a fine step. A plate whose code is zero stays at vss, except the fine plate while the half step is on. done rises within 16 periods of en (row trim_time). amp_rst keeps closing the Cf reset from R12 to R13 in every frame after done, so the channel stays in the state in which the search nulled it. en low returns the controller to idle with the codes cleared, and mod quiet for 32 clocks stops the search with fault high.
 
 ## Layout of the repository
 
