@@ -1,6 +1,6 @@
 # Wenlock-trim
 
-Wenlock-trim is a self-calibrating readout channel for a capacitive MEMS accelerometer in IHP SG13G2, built from sg13_lv devices for 1.08 V to 1.32 V and 0 °C to 70 °C. A fully differential charge amplifier turns the capacitance difference of the sensor into a voltage at the 25 kHz excitation, and an input common-mode servo sinks the common-mode part of its input pair's gate leakage, which holds the summing nodes' common mode. With mismatch the leakage's differential part still moves the outputs apart over tens of milliseconds (rows hold_out_dm and hold_out_cm, open). At enable, a SAR controller takes a polarity decision and ten comparisons (five coarse, five fine) from a clocked comparator behind a two-sample sampler, and sets two 5-bit trim DACs, so that switched trim capacitors cancel the sensor's static imbalance of up to ±29 fF. The trim keeps acting after calibration, while the comparator powers down. The comparator is drawn in Magic, passes the kit's DRC and LVS, and every bench of the channel simulates its extracted netlist. A real-number SystemVerilog model of the channel, whose parameters come from block runs of the transistors at each corner, serves chip simulations, and the controller is routed with the kit's stock OpenROAD flow.
+Wenlock-trim is a self-calibrating readout channel for a capacitive MEMS accelerometer in IHP SG13G2, built from sg13_lv devices for 1.08 V to 1.32 V and 0 °C to 70 °C. A fully differential charge amplifier turns the capacitance difference of the sensor into a voltage at the 25 kHz excitation, and an input common-mode servo sinks the common-mode part of its input pair's gate leakage. The feedback capacitors are reset for one clock in every frame, during calibration and after it, so no leakage charge outlives its frame. At enable, a SAR controller takes a polarity decision and ten comparisons (five coarse, five fine) from a clocked comparator behind a two-sample sampler, and sets two 5-bit trim DACs, so that switched trim capacitors cancel the sensor's static imbalance of up to ±29 fF. The trim keeps acting after calibration, while the comparator powers down. The comparator is drawn in Magic, passes the kit's DRC and LVS, and every bench of the channel simulates its extracted netlist. A real-number SystemVerilog model of the channel, whose parameters come from block runs of the transistors at each corner, serves chip simulations, and the controller is routed with the kit's stock OpenROAD flow.
 
 ```
  exc ──┬─ C+ ── sp ──┬── Cf, Rf, reset ──┬──── outp ──┬── 2.2 pF
