@@ -118,7 +118,7 @@ Using the channel
 
 Ramp the supply with rst_n low and keep it low for at least 20 us after the supply is up. The reset closes the feedback capacitors' switches, so the summing nodes start at the amplifier's common mode. Start the excitation and mod, and raise en once the amplifier has settled (row startup, 100 us). The controller synchronises en in two flip-flops and starts at the next frame.
 
-A calibration takes a polarity decision and ten comparisons, five coarse and five fine, one a modulation period. done rises within 16 periods of en (row trim_time) and stays high. The comparator is then powered down, the sampler rests in reset, and the trim plates keep moving with mod on the chosen side. The residual offset, read at R4 and R11 as the sampler reads it and referred to the sensor, is within half a fine step (C2/64, about 36 aF) plus the comparator's offset and the decision noise. With a large trim outn - outp is not flat within a half period, so a read at other instants sees a larger offset. If mod shows no edge for 32 clock periods during a search, the controller stops, holds the codes of its last whole frame and raises fault. Drop en to clear the codes and fault, and raise it again to recalibrate.
+A calibration takes a polarity decision and ten comparisons, five coarse and five fine, one a modulation period. done rises within 16 periods of en (row trim_time) and stays high. The comparator is then powered down, the sampler rests in reset, and the trim plates keep moving with mod on the chosen side. The residual offset, read at R4 and R11 as the sampler reads it and referred to the sensor, is within half a fine step (C2/64, about 36 aF) plus the comparator's offset and the decision noise. If mod shows no edge for 32 clock periods during a search, the controller stops, holds the codes of its last whole frame and raises fault. Drop en to clear the codes and fault, and raise it again to recalibrate.
 
 Timing
 ------
@@ -157,9 +157,9 @@ Characteristics
 
 Each row below gives, at each corner, its least, typical and greatest figure over the runs at that corner (imbalances, codes and mismatch seeds). The typical figure is the median of the runs without mismatch, or the row's statistic. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, wcs passives) and fast_hot (ff, 1.32 V, 70 °C, bcs passives). In the channel's rows the comparator is its extracted layout and every other block its schematic with estimated wire loads, which the From column calls schematic. Command bench marks the project's scripted benches (the model's block runs, the logic testbench and the flow), model against transistors the model's agreement row, and layout the comparator's own configuration. The noise figures are estimates from .noise, because transient runs are noiseless. A row without a figure gives the reason instead.
 
-.. results: written by scripts/results.py from the spec/values.csv of the .ci/run on a fresh clone of commit fe98af5 with an empty HOME on 2026-12-22, 29 min 39 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator
+.. results: written by scripts/results.py from the spec/values.csv of the .ci/run on a fresh clone of commit 422d8b8 with an empty HOME on 2026-12-22, 21 min 9 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator
 
-Figures of the .ci/run on a fresh clone of commit fe98af5 with an empty HOME on 2026-12-22, 29 min 39 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator.
+Figures of the .ci/run on a fresh clone of commit 422d8b8 with an empty HOME on 2026-12-22, 21 min 9 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator.
 
 .. list-table::
    :header-rows: 1
@@ -174,9 +174,9 @@ Figures of the .ci/run on a fresh clone of commit fe98af5 with an empty HOME on 
      - From
    * - residual offset after calibration, referred to the sensor (wenlock: trim_tt)
      - tt
-     - -35.76
-     - -33.02 (3 runs)
-     - 31.69
+     - -35.18
+     - -16.30 (3 runs)
+     - 16.35
      - aF
      - -150 to 150 aF
      - schematic
@@ -190,25 +190,25 @@ Figures of the .ci/run on a fresh clone of commit fe98af5 with an empty HOME on 
      - schematic
    * - residual offset after calibration, referred to the sensor (wenlock: trim)
      - tt
-     - -35.76
-     - -33.02 (3 runs)
-     - 31.69
+     - -35.18
+     - -16.30 (3 runs)
+     - 16.35
      - aF
      - -150 to 150 aF
      - schematic
    * - 
      - slow_cold
-     - -42.24
-     - 40.04 (3 runs)
-     - 42.28
+     - -32.00
+     - 31.78 (3 runs)
+     - 39.69
      - aF
      - -150 to 150 aF
      - schematic
    * - 
      - fast_hot
-     - -30.69
-     - -11.95 (3 runs)
-     - 12.05
+     - -30.26
+     - -9.723 (3 runs)
+     - 9.905
      - aF
      - -150 to 150 aF
      - schematic
@@ -238,9 +238,9 @@ Figures of the .ci/run on a fresh clone of commit fe98af5 with an empty HOME on 
      - schematic
    * - worst residual offset over fixed mismatch seeds, with the extracted comparator (wenlock: trim_mismatch)
      - tt
-     - -379.7
-     - -35.66 (24 runs)
-     - 185.5
+     - -176.6
+     - -48.39 (24 runs)
+     - 122.2
      - aF
      - -500 to 500 aF
      - schematic
@@ -254,25 +254,25 @@ Figures of the .ci/run on a fresh clone of commit fe98af5 with an empty HOME on 
      - command bench
    * - C/V gain after trim (wenlock: cv_gain)
      - tt
-     - 25.79
-     - 25.79
-     - 25.79
+     - 25.84
+     - 25.84
+     - 25.84
      - uV/aF
      - 20 to 32 uV/aF
      - schematic
    * - 
      - slow_cold
-     - 23.57
-     - 23.57
-     - 23.57
+     - 23.60
+     - 23.60
+     - 23.60
      - uV/aF
      - 20 to 32 uV/aF
      - schematic
    * - 
      - fast_hot
-     - 28.36
-     - 28.36
-     - 28.36
+     - 28.49
+     - 28.49
+     - 28.49
      - uV/aF
      - 20 to 32 uV/aF
      - schematic
@@ -350,7 +350,7 @@ Figures of the .ci/run on a fresh clone of commit fe98af5 with an empty HOME on 
      - schematic
    * - power after calibration (wenlock: power)
      - tt
-     - 14.07
+     - 14.01
      - 15.03 (3 runs)
      - 15.03
      - uW
@@ -358,7 +358,7 @@ Figures of the .ci/run on a fresh clone of commit fe98af5 with an empty HOME on 
      - schematic
    * - supply current after calibration (wenlock: supply_current)
      - tt
-     - 12.96
+     - 12.91
      - 14.88 (3 runs)
      - 14.88
      - uA
@@ -366,25 +366,25 @@ Figures of the .ci/run on a fresh clone of commit fe98af5 with an empty HOME on 
      - schematic
    * - residual offset of the real-number model against the transistors (wenlock: model_agreement)
      - tt
-     - 40.20
-     - 40.20
-     - 40.20
+     - 10.13
+     - 10.13
+     - 10.13
      - aF
      - ≤ 100 aF
      - model against transistors
    * - 
      - slow_cold
-     - 78.90
-     - 78.90
-     - 78.90
+     - 78.55
+     - 78.55
+     - 78.55
      - aF
      - ≤ 100 aF
      - model against transistors
    * - 
      - fast_hot
-     - 6.822
-     - 6.822
-     - 6.822
+     - 5.184
+     - 5.184
+     - 5.184
      - aF
      - ≤ 100 aF
      - model against transistors
@@ -422,9 +422,9 @@ Figures of the .ci/run on a fresh clone of commit fe98af5 with an empty HOME on 
      - command bench
    * - worst hold slack at the slow and fast corners with a 5% derate (wenlock: flow_hold)
      - tt
-     - 0.1150
-     - 0.1150
-     - 0.1150
+     - 0.1165
+     - 0.1165
+     - 0.1165
      - ns
      - ≥ 0 ns
      - command bench
@@ -534,33 +534,41 @@ Figures of the .ci/run on a fresh clone of commit fe98af5 with an empty HOME on 
      - no figure
    * - residual at small imbalances and just above a coarse threshold (wenlock: trim_small)
      - tt
-     - -25.14
-     - -20.13 (3 runs)
-     - 25.14
+     - -23.40
+     - -4.714 (3 runs)
+     - 23.54
      - aF
      - -150 to 150 aF
      - schematic
    * - 
      - slow_cold
-     - -39.39
-     - -16.07 (3 runs)
-     - 39.58
+     - -39.32
+     - -12.92 (3 runs)
+     - 39.39
      - aF
      - -150 to 150 aF
      - schematic
    * - 
      - fast_hot
-     - -59.33
-     - -49.58 (3 runs)
-     - -16.47
+     - -37.07
+     - -27.93 (3 runs)
+     - -8.653
      - aF
      - -150 to 150 aF
      - schematic
    * - residual with the power-on reset released in the high excitation phase (wenlock: trim_reset_high)
      - fast_hot
-     - -12.00
-     - 0.0796 (2 runs)
-     - 12.16
+     - -9.970
+     - 0.0160 (2 runs)
+     - 10.00
+     - aF
+     - -150 to 150 aF
+     - schematic
+   * - residual offset after calibration with fast transistors at 0 C, at both ends of the supply (wenlock: trim_fast_cold)
+     - fast_hot
+     - -9.515
+     - 0.0226 (4 runs)
+     - 9.376
      - aF
      - -150 to 150 aF
      - schematic
@@ -734,129 +742,129 @@ Figures of the .ci/run on a fresh clone of commit fe98af5 with an empty HOME on 
      - schematic
    * - drift of the summing nodes' common mode from 1 ms to 50 ms after the reset opens, excitation running; 3 mV moves the input pair's gate leakage by under 4 % (wenlock: hold_sum_cm)
      - tt
-     - -0.8033
-     - -0.1540 (8 runs)
-     - 0.0318
+     - 0.0005
+     - 0.0031 (8 runs)
+     - 0.0044
      - mV
      - -3 to 3 mV
      - schematic
    * - drift of the summing nodes' difference from 1 ms to 50 ms after the reset opens (wenlock: hold_sum_dm)
      - tt
-     - -2.426
-     - 0.3404 (8 runs)
-     - 1.666
+     - -7e-05
+     - 9.3e-06 (8 runs)
+     - 0.0001
      - mV
      - -3 to 3 mV
      - schematic
    * - drift of the outputs' common mode from 1 ms to 50 ms after the reset opens (wenlock: hold_out_cm)
      - tt
-     - -150.2
-     - -93.34 (8 runs)
-     - 15.13
+     - -0.0004
+     - -0.0002 (8 runs)
+     - -0.0001
      - mV
      - -3 to 3 mV
      - schematic
    * - drift of outn - outp from 1 ms to 50 ms after the reset opens; 5 mV is 2.5 % of the 0.2 V swing a side and the differential leakage that Rf carries (wenlock: hold_out_dm)
      - tt
-     - -671.2
-     - 297.4 (8 runs)
-     - 688.0
+     - -0.0348
+     - -0.0116 (8 runs)
+     - 0.0462
      - mV
      - -5 to 5 mV
      - schematic
    * - drift of the summing nodes' common mode from 1 ms to 50 ms after the reset opens, at every corner without mismatch (wenlock: hold_corners_sum_cm)
      - tt
-     - 0.0077
-     - 0.0077
-     - 0.0077
+     - 0.0024
+     - 0.0024
+     - 0.0024
      - mV
      - -3 to 3 mV
      - schematic
    * - 
      - slow_cold
-     - 0.0111
-     - 0.0111
-     - 0.0111
+     - 0.0004
+     - 0.0004
+     - 0.0004
      - mV
      - -3 to 3 mV
      - schematic
    * - 
      - fast_hot
-     - -0.0005
-     - -0.0005
-     - -0.0005
+     - 0.0013
+     - 0.0013
+     - 0.0013
      - mV
      - -3 to 3 mV
      - schematic
    * - drift of the summing nodes' difference from 1 ms to 50 ms after the reset opens, at every corner without mismatch (wenlock: hold_corners_sum_dm)
      - tt
-     - 0.00087
-     - 0.00087
-     - 0.00087
+     - 8.4e-06
+     - 8.4e-06
+     - 8.4e-06
      - mV
      - -3 to 3 mV
      - schematic
    * - 
      - slow_cold
-     - -0.00097
-     - -0.00097
-     - -0.00097
+     - 1.9e-06
+     - 1.9e-06
+     - 1.9e-06
      - mV
      - -3 to 3 mV
      - schematic
    * - 
      - fast_hot
-     - -4.3e-05
-     - -4.3e-05
-     - -4.3e-05
+     - -5.7e-06
+     - -5.7e-06
+     - -5.7e-06
      - mV
      - -3 to 3 mV
      - schematic
    * - drift of the outputs' common mode from 1 ms to 50 ms after the reset opens, at every corner without mismatch (wenlock: hold_corners_out_cm)
      - tt
-     - 0.0002
-     - 0.0002
-     - 0.0002
+     - 0
+     - 0
+     - 0
      - mV
      - -3 to 3 mV
      - schematic
    * - 
      - slow_cold
-     - 0.0001
-     - 0.0001
-     - 0.0001
+     - -0.0001
+     - -0.0001
+     - -0.0001
      - mV
      - -3 to 3 mV
      - schematic
    * - 
      - fast_hot
-     - 0.0017
-     - 0.0017
-     - 0.0017
+     - 0
+     - 0
+     - 0
      - mV
      - -3 to 3 mV
      - schematic
    * - drift of outn - outp from 1 ms to 50 ms after the reset opens, at every corner without mismatch (wenlock: hold_corners_out_dm)
      - tt
-     - 3.013
-     - 3.013
-     - 3.013
+     - -0.0022
+     - -0.0022
+     - -0.0022
      - mV
      - -5 to 5 mV
      - schematic
    * - 
      - slow_cold
-     - -3.045
-     - -3.045
-     - -3.045
+     - 4.2e-06
+     - 4.2e-06
+     - 4.2e-06
      - mV
      - -5 to 5 mV
      - schematic
    * - 
      - fast_hot
-     - -0.1277
-     - -0.1277
-     - -0.1277
+     - -0.0229
+     - -0.0229
+     - -0.0229
      - mV
      - -5 to 5 mV
      - schematic
@@ -1028,7 +1036,7 @@ Figures of the .ci/run on a fresh clone of commit fe98af5 with an empty HOME on 
      - aF
      - ≥ 31000 aF
      - schematic
-   * - controller's directed test: search, enable at every phase, every event at its own edge, Cf reset only during calibration, enable dropped twice, reset mid-search, mod stopped while arming and running, half-step rules (wenlock: ctrl_directed)
+   * - controller's directed test: search, enable at every phase, every event at its own edge, Cf reset in every frame from arming on, enable dropped twice, reset mid-search, mod stopped while arming and running, half-step rules (wenlock: ctrl_directed)
      - tt
      - 0
      - 0
@@ -1062,17 +1070,17 @@ Figures of the .ci/run on a fresh clone of commit fe98af5 with an empty HOME on 
      - command bench
    * - standard-cell area of the routed controller, without fill, recorded (wenlock: flow_area)
      - tt
-     - 4610
-     - 4610
-     - 4610
+     - 4541
+     - 4541
+     - 4541
      - um2
      - none
      - command bench
    * - standard cells of the routed controller, without fill, recorded (wenlock: flow_cells)
      - tt
-     - 332.0
-     - 332.0
-     - 332.0
+     - 328.0
+     - 328.0
+     - 328.0
      - cells
      - none
      - command bench
@@ -1145,4 +1153,4 @@ The comparator is drawn in Magic as a common-centroid array with dummies and gua
 Limitations
 -----------
 
-Every row that the sign-off's pending list holds is not met yet, and the README's results table gives each with its figure. With mismatch, the differential part of the input pair's gate leakage moves the outputs apart over tens of milliseconds after the reset opens, by up to several hundred mV on a given part, because the servo has no differential part yet. The charge-amplifier outputs swing less above their common mode than below it before the telescopic input stage leaves saturation, and the upward swing has not been characterised at every corner yet.
+Every row that the sign-off's pending list holds is not met yet, and the README's results table gives each with its figure. With a large trim on one side, outn - outp is not flat within a half period, because the input servo follows the trim's common-mode charge within each frame and the sensor's imbalance turns that into a differential step. A read at other instants than R4 and R11 therefore sees a larger offset, several hundred aF with fast transistors at 0 °C. The charge-amplifier outputs swing less above their common mode than below it before the telescopic input stage leaves saturation, and the upward swing has not been characterised at every corner yet.
