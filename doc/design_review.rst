@@ -68,10 +68,10 @@ The findings below come from reviews of the plan made before any circuit existed
      - Fixed by the two-sample sampler of R10, which replaced the three-sample one.
      - Row cds_baseline at every corner.
    * - C4
-     - Found in simulation: with fast transistors at 0 °C and +20 % the search nulled the step with a Cf reset in every frame, which stayed open after done, and the residual reached 261 aF.
+     - Fast transistors at 0 °C, +20 %: the search nulled the step with the Cf reset in every frame, which stayed open after done, leaving 227 aF.
      - serious
-     - The Cf reset runs in every frame after done too.
-     - Rows trim_fast_cold and ctrl_directed.
+     - The Cf reset runs after done too.
+     - Row trim_fast_cold.
 
 The fix of C1 changed the sampler of the plan, and the second review below replaced it again.
 
