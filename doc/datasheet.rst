@@ -157,9 +157,9 @@ Characteristics
 
 Each row below gives, at each corner, its least, typical and greatest figure over the runs at that corner (imbalances, codes and mismatch seeds). The typical figure is the median of the runs without mismatch, or the row's statistic. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, wcs passives) and fast_hot (ff, 1.32 V, 70 °C, bcs passives). In the channel's rows the comparator is its extracted layout and every other block its schematic with estimated wire loads, which the From column calls schematic. Command bench marks the project's scripted benches (the model's block runs, the logic testbench and the flow), model against transistors the model's agreement row, and layout the comparator's own configuration. The noise figures are estimates from .noise, because transient runs are noiseless. A row without a figure gives the reason instead.
 
-.. results: written by scripts/results.py from the spec/values.csv of the .ci/run on a fresh clone of commit 422d8b8 with an empty HOME on 2026-12-22, 21 min 9 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator
+.. results: written by scripts/results.py from the spec/values.csv of the .ci/run on a fresh clone of commit 07e9990 with an empty HOME on 2026-12-22, 20 min 0 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator
 
-Figures of the .ci/run on a fresh clone of commit 422d8b8 with an empty HOME on 2026-12-22, 21 min 9 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator.
+Figures of the .ci/run on a fresh clone of commit 07e9990 with an empty HOME on 2026-12-22, 20 min 0 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator.
 
 .. list-table::
    :header-rows: 1

@@ -18,7 +18,7 @@ Wenlock-trim is a self-calibrating readout channel for a capacitive MEMS acceler
 The project's sign-off is the `signoff` command, installed on the machine and not part of this repository. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI prints. In the channel's configuration every bench simulates the comparator's extracted layout and the other blocks' schematics with estimated wire loads, which the From column calls schematic. Command bench marks the project's own scripted benches (the model's block runs, the logic testbench and the flow), model against transistors the model's agreement row, and layout the comparator's own configuration. Transient runs are noiseless, so the noise figures are estimates from `.noise`. The table is written by `scripts/results.py` from the run's spec/values.csv.
 
 <!-- results: written by scripts/results.py from the run's spec/values.csv -->
-Figures of the .ci/run on a fresh clone of commit 422d8b8 with an empty HOME on 2026-12-22, 21 min 9 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator.
+Figures of the .ci/run on a fresh clone of commit 07e9990 with an empty HOME on 2026-12-22, 20 min 0 s on 8 cores, which ended SIGNOFF OPEN for wenlock and SIGNOFF PASS for comparator.
 
 | Row | Limit | Result | From | Status |
 |---|---|---|---|---|
@@ -86,14 +86,14 @@ Figures of the .ci/run on a fresh clone of commit 422d8b8 with an empty HOME on 
 
 ## Benchmarks
 
-CI must fit in 200 CPU minutes, so that it lands within its 120 minutes on a machine of 2 cores, and aims at 30 minutes on 8 cores. Most of its CPU time goes to the 57 whole-channel calibrations (48 for the calibration rows and 9 in the model bench), each 771 us of the channel with the controller in d_cosim, to the model's block run of 2.7 ms of the channel once at each corner, and to the 11 hold runs of 50 ms. `make test` runs the channel's configuration on every core and the comparator's beside it on one. The .ci/run in the table took 140 CPU minutes in 21 min 9 s on 8 cores. Earlier runs with less work took 184 to 211 CPU minutes on this machine, so its spread is larger than the margin; the design notes (CI at the edge of its CPU budget, and CPU time of the sign-off) give the runs and what each change saved. The table is written by `scripts/benchmarks.py` from the `time -p` output of the .ci/run and from the wall and CPU time that one calibration of that run printed in its log (benches/cpu_time.py).
+CI must fit in 200 CPU minutes, so that it lands within its 120 minutes on a machine of 2 cores, and aims at 30 minutes on 8 cores. Most of its CPU time goes to the 57 whole-channel calibrations (48 for the calibration rows and 9 in the model bench), each 771 us of the channel with the controller in d_cosim, to the model's block run of 2.7 ms of the channel once at each corner, and to the 11 hold runs of 50 ms. `make test` runs the channel's configuration on every core and the comparator's beside it on one. The .ci/run in the table took 135 CPU minutes in 20 min 0 s on 8 cores. Earlier runs with less work took 184 to 211 CPU minutes on this machine, so its spread is larger than the margin; the design notes (CI at the edge of its CPU budget, and CPU time of the sign-off) give the runs and what each change saved. The table is written by `scripts/benchmarks.py` from the `time -p` output of the .ci/run and from the wall and CPU time that one calibration of that run printed in its log (benches/cpu_time.py).
 
 <!-- benchmarks: written by scripts/benchmarks.py from time -p outputs -->
 | what | run | wall time | CPU time |
 |---|---|---|---|
-| .ci/run on 8 cores | the .ci/run of commit 422d8b8 above | 21 min 9 s | 139 min 45 s |
-| one calibration on one core | calib at tt, imbalance +0.2, in the .ci/run of commit 422d8b8 above, beside that run's other jobs on 8 cores | 1 min 11 s | 1 min 3 s |
-| model sweep of 10,000 cases on one core | make sweep of commit 422d8b8, with the values of the .ci/run above | 0 min 13 s | 0 min 14 s |
+| .ci/run on 8 cores | the .ci/run of commit 07e9990 above | 20 min 0 s | 134 min 40 s |
+| one calibration on one core | calib at tt, imbalance +0.2, in the .ci/run of commit 07e9990 above, beside that run's other jobs on 8 cores | 1 min 14 s | 1 min 4 s |
+| model sweep of 10,000 cases on one core | make sweep of commit 07e9990, with the values of the .ci/run above | 0 min 13 s | 0 min 14 s |
 <!-- end of benchmarks -->
 
 ## Using it
